@@ -1,0 +1,22 @@
+* Raife THD at 1.4 Vpp differential output, 200 Hz
+.include benches/fixture.spice
+.include spice/raife_afe.spice
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VBENCH vbench 0 {vdd}
+VEN en_source 0 PWL(0 0 5u 0 5.005u {vddd})
+
+* 14.4 mVpp differential tone from 100 us, on a 300 mV electrode offset
+VSP sp 0 SIN(1.0 3.6m 200 100u)
+VSN sn 0 SIN(0.7 -3.6m 200 100u)
+XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 15.1m 0 10u
+wrdata thd.dat v(outp) v(outn) v(vcm)
+.endc
+
+.end
