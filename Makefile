@@ -1,12 +1,17 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS    ?= yosys
 PYTHON   ?= python3
+SIGNOFF  ?= signoff
 
 HD_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIBERTY := $(HD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE   := $(HD_CELLS)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: seq
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all seq input demo test unit signoff clean
+all: seq
+
 seq: build/raife_seq.spice
 
 # Wake sequencer netlist
@@ -15,3 +20,31 @@ build/raife_seq.spice: rtl/raife_seq.sv scripts/raife_seq.ys scripts/seq_netlist
 	ln -sf $(HD_LIBERTY) build/
 	$(YOSYS) -q -l build/raife_seq.yosys.log -s scripts/raife_seq.ys
 	$(PYTHON) scripts/seq_netlist.py --cells $(HD_SPICE) build/raife_seq.json $@
+
+# Input network, typed out by its generator
+input:
+	$(PYTHON) scripts/gen_raife_input.py -o spice/raife_input.spice
+
+# The whole front end waking and amplifying a 200 Hz tone at tt
+demo: seq
+	$(SIGNOFF) sim signoff/raife.toml wake --corner tt --at cnt=0
+	$(SIGNOFF) sim signoff/raife.toml top --corner tt
+
+# Measurement scripts and generated files
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole
+signoff: seq
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "== $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -21,7 +21,19 @@ XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
+* The run-state op through the pseudo-resistors (up to 1e16 ohm at ss) is not defined in ngspice,
+* whose Newton and gmin stepping fail or stop anywhere within abstol. These inductors hold the
+* DC state that reset leaves, xp at outn and cms at the outputs, and are open at every
+* frequency analysed.
+LHP xp outn 1e24
+LHN xn outp 1e24
+LHC cms outp 1e24
+
 .control
+* The stack nodes sit behind 1e16 ohm and more at ss, where the op does not converge at any
+* smaller shunt. The 1e16 ohm from every node to ground moves no figure but the high-pass
+* corner, which it raises.
+option gshunt=1e-16
 op
 let ctl_err_mv = 1000 * max(abs(v(bias_en) - v(vdda)), abs(v(amp_rst)))
 let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
@@ -35,16 +47,20 @@ echo "vn_uvrms = $&vn_uvrms"
 
 * contributions by device group, in quadrature
 let pair = 0
-foreach device xmp1 xmp2
-  let pair = pair + inoise_total.m.xcore.xota.$device.msky130_fd_pr__pfet_01v8_lvt^2
+foreach device m.xcore.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt m.xcore.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt
+  let pair = pair + inoise_total.$device^2
 end
 let sink = 0
-foreach device xms1a xms1b xms1c xms2a xms2b xms2c
-  let sink = sink + inoise_total.m.xcore.xota.$device.msky130_fd_pr__nfet_01v8^2
+foreach device m.xcore.xota.xms1a.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms1b.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms1c.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms2a.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms2b.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms2c.msky130_fd_pr__nfet_01v8
+  let sink = sink + inoise_total.$device^2
 end
 let top = 0
-foreach device xmts1a xmts1b xmts1c xmts1d xmts2a xmts2b xmts2c xmts2d xmtf1a xmtf1b xmtf2a xmtf2b
-  let top = top + inoise_total.m.xcore.xota.$device.msky130_fd_pr__pfet_01v8^2
+foreach device m.xcore.xota.xmts1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1c.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1d.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2c.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2d.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2b.msky130_fd_pr__pfet_01v8
+  let top = top + inoise_total.$device^2
+end
+let pseudo = 0
+foreach device m.xin.xrfp_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2b.msky130_fd_pr__pfet_01v8
+  let pseudo = pseudo + inoise_total.$device^2
 end
 let vn_pair_uvrms = 1e6 * sqrt(pair)
 let vn_sink_uvrms = 1e6 * sqrt(sink)
@@ -52,6 +68,8 @@ let vn_top_uvrms = 1e6 * sqrt(top)
 echo "vn_pair_uvrms = $&vn_pair_uvrms"
 echo "vn_sink_uvrms = $&vn_sink_uvrms"
 echo "vn_top_uvrms = $&vn_top_uvrms"
+let vn_pseudo_uvrms = 1e6 * sqrt(pseudo)
+echo "vn_pseudo_uvrms = $&vn_pseudo_uvrms"
 .endc
 
 .end

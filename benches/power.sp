@@ -2,16 +2,17 @@
 .include benches/fixture.spice
 .include spice/raife_afe.spice
 
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
-VBENCH vbench 0 {vdd}
-VEN en_source 0 PWL(0 0 5u 0 5.005u {vddd})
+* supplies ramp up with en low, so that the run starts from zero
+VDDA vdda 0 PWL(0 0 2u {vdd})
+VDDD vddd 0 PWL(0 0 2u {vddd})
+VBENCH vbench 0 PWL(0 0 2u {vdd})
+VEN en_source 0 PWL(0 0 10u 0 10.005u {vddd})
 VSP sp 0 1.0
 VSN sn 0 0.7
 XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count=15
 
 .control
-tran 20n 300u
+tran 0.1u 300u
 meas tran analog_a avg i(vdda) from=150u to=300u
 meas tran logic_a avg i(vddd) from=150u to=300u
 meas tran iref_a avg i(v.xbench.xiref.vsense) from=150u to=300u

@@ -19,6 +19,14 @@ XCORE xpc xnc outp outn cmsc vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
+* The run-state op through the pseudo-resistors (up to 1e16 ohm at ss) is not defined in ngspice,
+* whose Newton and gmin stepping fail or stop anywhere within abstol. These inductors hold the
+* DC state that reset leaves, xp at outn and cms at the outputs, and are open at every
+* frequency analysed.
+LHP xpn outn 1e24
+LHN xnn outp 1e24
+LHC cmsn outp 1e24
+
 * loop breaks: DC through the inductors, AC injected on the core side
 LXP xpn xpc 1e9
 LXN xnn xnc 1e9
@@ -31,6 +39,10 @@ VINJN injn 0 dc 0 ac 0.5 180
 VINJC injc 0 dc 0 ac 0
 
 .control
+* The stack nodes sit behind 1e16 ohm and more at ss, where the op does not converge at any
+* smaller shunt. The 1e16 ohm from every node to ground moves no figure but the high-pass
+* corner, which it raises.
+option gshunt=1e-16
 op
 
 * differential loop

@@ -2,10 +2,11 @@
 .include benches/fixture.spice
 .include spice/raife_afe.spice
 
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
-VBENCH vbench 0 {vdd}
-VEN en_source 0 PWL(0 0 5u 0 5.005u {vddd})
+* supplies ramp up with en low, so that the run starts from zero
+VDDA vdda 0 PWL(0 0 2u {vdd})
+VDDD vddd 0 PWL(0 0 2u {vddd})
+VBENCH vbench 0 PWL(0 0 2u {vdd})
+VEN en_source 0 PWL(0 0 10u 0 10.005u {vddd})
 
 * 14.4 mVpp differential tone from 100 us, on a 300 mV electrode offset
 VSP sp 0 SIN(1.0 3.6m 200 100u)
@@ -15,7 +16,7 @@ XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count=0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 15.1m 0 10u
+tran 1u 15.1m 0 10u
 wrdata thd.dat v(outp) v(outn) v(vcm)
 .endc
 

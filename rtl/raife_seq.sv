@@ -8,7 +8,7 @@
 module raife_seq #(
     // Keeps amp_rst high long enough at cnt = 0 for the OTA offset to be stored on the
     // input capacitors after bias start.
-    parameter int unsigned SETTLE_CYCLES = 16
+    parameter int unsigned SETTLE_CYCLES = 40
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -6,6 +6,8 @@ from pathlib import Path
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # unit capacitor
@@ -15,22 +17,17 @@ INPUT_UNITS = 100
 # pseudo-resistor element
 ELEMENT_W = 0.42
 ELEMENT_L = 1.0
-ELEMENT_PAIRS = 5
+ELEMENT_PAIRS = 3
 
-# reset path
+# reset and bridge switches, lvt transmission gates because a standard one is near 1 Mohm at
+# 0.85 V at ss, 0 C
+GATE_NL = 0.15
+GATE_PL = 0.35
 RESET_W = 0.84
-RESET_L = 0.15
-PARK_W = 0.42
-PARK_L = 0.15
-
-# cms bridge
 BRIDGE_W = 0.42
-BRIDGE_L = 16.0
-BRIDGE_SEGMENTS = 6
 
 # power-down clamp
 CLAMP_W = 1.0
-CLAMP_L = 0.15
 
 # drivers, long channel to keep power-down leakage low
 DRIVER_NW = 0.42
@@ -43,10 +40,6 @@ DIFFUSION = 0.29
 # estimated parasitics in farads
 WIRE_LOAD = {"xp": 40e-15, "xn": 40e-15, "cms": 15e-15, "outp": 30e-15, "outn": 30e-15}
 BOTTOM_PLATE_UNIT = 3e-15
-DEEP_NWELL_AREA = 36.0
-DEEP_NWELL_PERIMETER = 24.0
-PWELL_AREA = 16.0
-PWELL_PERIMETER = 16.0
 
 
 def junctions(width):
@@ -74,7 +67,7 @@ def pseudo_resistor(name, top, bottom):
     lines = []
     for pair in range(ELEMENT_PAIRS):
         well = f"{name}_w{pair}"
-        reason = "min width for least junction leakage, 10 elements for 4e12 ohm at ff"
+        reason = "min width for least junction leakage, 6 elements for 3.6e12 ohm at ff"
         lines.append(mos(f"{name}_{pair}a", PFET, nodes[pair], well, well, well,
                          ELEMENT_W, ELEMENT_L, reason))
         lines.append(mos(f"{name}_{pair}b", PFET, nodes[pair + 1], well, well, well,
@@ -82,51 +75,9 @@ def pseudo_resistor(name, top, bottom):
     return lines
 
 
-def transmission_gate(name, a, b, on_high, on_low, width, length, reason):
-    return [mos(f"{name}_n", NFET, a, on_high, b, "vss", width, length, reason),
-            mos(f"{name}_p", PFET, a, on_low, b, "vdda", width, length, reason)]
-
-
-def isolated_well(name, well):
-    return [f"X{name}_pw {well} vdda sky130_fd_pr__model__parasitic__diode_pw2dn "
-            f"area={PWELL_AREA} perim={PWELL_PERIMETER} $ estimate, p-well to deep n-well",
-            f"X{name}_dnw vss vdda sky130_fd_pr__model__parasitic__diode_ps2dn "
-            f"area={DEEP_NWELL_AREA} perim={DEEP_NWELL_PERIMETER} $ estimate, deep n-well to substrate"]
-
-
-def reset_switch(name, top, output):
-    """Tee switch from a high-impedance top plate to an output.
-
-    The top-plate device is an nfet in its own p-well, tied to the tee node,
-    which is parked at vcm while the switch is open. Its top-plate junction then
-    sits near 0 V and its gate at vss draws no gate current, since a pfet gate
-    at vdda or a junction reverse biased to a rail would leak more into the top
-    plate than the 1e16 ohm pseudo-resistor can return at ss, 0 C.
-    """
-    tee = f"{name}_t"
-    lines = [mos(f"{name}_top", NFET, top, "rst", tee, tee, RESET_W, RESET_L,
-                 "isolated nfet, small for little charge injection")]
-    lines += isolated_well(name, tee)
-    lines += transmission_gate(f"{name}_out", tee, output, "rst", "rst_b",
-                               RESET_W, RESET_L, "tee to output, leakage goes to vcm")
-    lines += transmission_gate(f"{name}_park", tee, "vcm", "rst_b", "rst",
-                               PARK_W, PARK_L, "parks the tee at vcm in run mode")
-    return lines
-
-
-def bridge(name, output):
-    """Weak tee switch from cms to one output, about 10 Mohm in reset."""
-    tee = f"{name}_t"
-    nodes = ["cms"] + [f"{name}_n{i}" for i in range(1, BRIDGE_SEGMENTS)] + [tee]
-    lines = [mos(f"{name}_{segment}", NFET, nodes[segment], "rst", nodes[segment + 1], tee,
-                 BRIDGE_W, BRIDGE_L, "long segments for about 10 Mohm")
-             for segment in range(BRIDGE_SEGMENTS)]
-    lines += isolated_well(name, tee)
-    lines += transmission_gate(f"{name}_out", tee, output, "rst", "rst_b",
-                               PARK_W, PARK_L, "min size, in series with the bridge")
-    lines += transmission_gate(f"{name}_park", tee, "vcm", "rst_b", "rst",
-                               PARK_W, PARK_L, "parks the tee at vcm in run mode")
-    return lines
+def transmission_gate(name, a, b, on_high, on_low, width, reason):
+    return [mos(f"{name}_n", NFET_LVT, a, on_high, b, "vss", width, GATE_NL, reason),
+            mos(f"{name}_p", PFET_LVT, a, on_low, b, "vdda", width, GATE_PL, reason)]
 
 
 def inverter(name, input_node, output_node):
@@ -164,20 +115,24 @@ def netlist():
         out.append("")
 
     out.append("* reset switches across the feedback capacitors")
-    out += reset_switch("swp", "xp", "outn")
-    out += reset_switch("swn", "xn", "outp")
+    out += transmission_gate("swp", "xp", "outn", "rst", "rst_b", RESET_W,
+                             "small for little charge, 3 to 20 kohm over the corners")
+    out += transmission_gate("swn", "xn", "outp", "rst", "rst_b", RESET_W,
+                             "small for little charge, 3 to 20 kohm over the corners")
     out.append("")
 
-    out.append("* cms bridges, closed in reset")
-    out += bridge("brp", "outp")
-    out += bridge("brn", "outn")
+    out.append("* cms bridges, closed in reset so that cms starts at the output common mode")
+    out += transmission_gate("brp", "cms", "outp", "rst", "rst_b", BRIDGE_W,
+                             "minimum size, its channel charge lands on the 0.4 pF of cms")
+    out += transmission_gate("brn", "cms", "outn", "rst", "rst_b", BRIDGE_W,
+                             "minimum size, its channel charge lands on the 0.4 pF of cms")
     out.append("")
 
     out.append("* power-down clamps")
-    out += transmission_gate("clp", "outp", "vcm", "en_b", "en", CLAMP_W, CLAMP_L,
-                             "about 10 kohm, holds the outputs in power-down")
-    out += transmission_gate("cln", "outn", "vcm", "en_b", "en", CLAMP_W, CLAMP_L,
-                             "about 10 kohm, holds the outputs in power-down")
+    out += transmission_gate("clp", "outp", "vcm", "en_b", "en", CLAMP_W,
+                             "1 to 20 kohm over the corners, holds the outputs in power-down")
+    out += transmission_gate("cln", "outn", "vcm", "en_b", "en", CLAMP_W,
+                             "1 to 20 kohm over the corners, holds the outputs in power-down")
     out.append("")
 
     out.append("* drivers")
