@@ -23,7 +23,7 @@ build/raife_seq.spice: rtl/raife_seq.sv scripts/raife_seq.ys scripts/seq_netlist
 
 # Input network, typed out by its generator
 input:
-	$(PYTHON) scripts/gen_raife_input.py -o spice/raife_input.spice
+	$(PYTHON) scripts/gen_raife_input.py -o spice/raife_input.spice --holds benches/dc_holds.spice
 
 # The whole front end waking and amplifying a 200 Hz tone at tt
 demo: seq

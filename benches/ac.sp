@@ -24,19 +24,17 @@ XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
-* The run-state op through the pseudo-resistors (up to 1e16 ohm at ss) is not defined in ngspice,
-* whose Newton and gmin stepping fail or stop anywhere within abstol. These inductors hold the
-* DC state that reset leaves, xp at outn and cms at the outputs, and are open at every
-* frequency analysed.
-LHP xp outn 1e24
-LHN xn outp 1e24
-LHC cms outp 1e24
+* The run-state op through the pseudo-resistors (up to 1e17 ohm at ss, 0 C) is not defined in
+* ngspice, whose Newton and gmin stepping fail or stop anywhere. The holds give it the state that
+* reset leaves, each stack at the output that its switch ties it to.
+.include benches/dc_holds.spice
 
 .control
-* The stack nodes sit behind 1e16 ohm and more at ss, where the op does not converge at any
-* smaller shunt. The 1e16 ohm from every node to ground moves no figure but the high-pass
-* corner, which it raises.
-option gshunt=1e-16
+* The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
+* 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
+option vntol=1e-3
+* KLU, because Sparse 1.3 gave a wrong loop gain above 10 kHz once the switch wells joined vcm
+option klu
 op
 
 * control levels and input bias, read from the op
@@ -48,6 +46,15 @@ echo "v_xp = $&v(xp)"
 echo "v_xn = $&v(xn)"
 echo "ctl_err_mv = $&ctl_err_mv"
 echo "xp_err_mv = $&xp_err_mv"
+
+* Leakage into xp, xn and cms flows out through the holds. In a run of seconds it flows
+* through the stacks instead and shifts these nodes by the current times the stack resistance.
+let hold_xp_fa = 1e15 * max(abs(i(lh_rfp_xp)), abs(i(lh_rfn_xn)))
+let hold_cms_fa = 1e15 * abs(i(lh_rsp_cms))
+set hold_xp = "$&hold_xp_fa"
+set hold_cms = "$&hold_cms_fa"
+echo "hold_xp_fa = $&hold_xp_fa"
+echo "hold_cms_fa = $&hold_cms_fa"
 
 * folding sinks and tail, margin above saturation
 let fold_p = @m.xcore.xota.xms1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xms1a.msky130_fd_pr__nfet_01v8[vdsat]
@@ -65,6 +72,14 @@ let hp_level = gain_db - 3
 meas ac hp_hz when gdb=hp_level rise=1
 echo "gain_db = $&gain_db"
 echo "hp_hz = $&hp_hz"
+
+* stack resistance from the corner and the 200 fF of Cf, and the DC shifts that it gives
+let stack_ohm = 1 / (2 * pi * hp_hz * 200e-15)
+let xp_drift_mv = 1e-12 * $hold_xp * stack_ohm
+let cm_drift_mv = 1e-12 * $hold_cms * stack_ohm / 2
+echo "stack_ohm = $&stack_ohm"
+echo "xp_drift_mv = $&xp_drift_mv"
+echo "cm_drift_mv = $&cm_drift_mv"
 
 .endc
 

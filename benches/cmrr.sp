@@ -10,7 +10,7 @@ XBE be_source bias_en bench_drive
 VRST rst_source 0 0
 XRST rst_source amp_rst bench_drive
 
-* the same electrode source drives both inputs for the CM run
+* both electrodes carry the same AC signal in the CM run
 VSP sp 0 dc 1.0 ac 0.5
 VSN sn 0 dc 0.7 ac 0.5 180
 XEP sp elp bench_electrode
@@ -21,26 +21,24 @@ XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
-* The run-state op through the pseudo-resistors (up to 1e16 ohm at ss) is not defined in ngspice,
-* whose Newton and gmin stepping fail or stop anywhere within abstol. These inductors hold the
-* DC state that reset leaves, xp at outn and cms at the outputs, and are open at every
-* frequency analysed.
-LHP xp outn 1e24
-LHN xn outp 1e24
-LHC cms outp 1e24
+* The run-state op through the pseudo-resistors (up to 1e17 ohm at ss, 0 C) is not defined in
+* ngspice, whose Newton and gmin stepping fail or stop anywhere. The holds give it the state that
+* reset leaves, each stack at the output that its switch ties it to.
+.include benches/dc_holds.spice
 
 .control
-* The stack nodes sit behind 1e16 ohm and more at ss, where the op does not converge at any
-* smaller shunt. The 1e16 ohm from every node to ground moves no figure but the high-pass
-* corner, which it raises.
-option gshunt=1e-16
+* The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
+* 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
+option vntol=1e-3
+* KLU, because Sparse 1.3 gave a wrong loop gain above 10 kHz once the switch wells joined vcm
+option klu
 op
 let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
 echo "xp_err_mv = $&xp_err_mv"
 
 ac lin 1 50 50
 let dm_gain = mag(v(outp) - v(outn))
-set dm_gain = $&dm_gain[0]
+set dm_first = "$&dm_gain"
 
 * 1 V common mode
 alter vsp acmag=1
@@ -48,7 +46,9 @@ alter vsn acmag=1
 alter vsn acphase=0
 ac lin 1 50 50
 let cm_gain = mag(v(outp) - v(outn))
-let cmrr_db = 20 * log10($dm_gain / cm_gain[0])
+let cmrr_db = 20 * log10($dm_first / cm_gain)
+echo "dm_gain = $dm_first"
+echo "cm_gain = $&cm_gain"
 echo "cmrr_db = $&cmrr_db"
 .endc
 

@@ -26,11 +26,34 @@ RREF ref vcm 1k noisy=0
 RD source pin 1k noisy=0
 .ends bench_drive
 
+* 1 MHz clock, 100 cycles from 1 us, then low, as the SoC gates it once ready is long high
+* Each 5 ns edge is the sum of 20 staggered 0.25 ns steps. Their corners put a breakpoint every
+* 0.25 ns along the edge, because ngspice otherwise steps through the flops' latching in about
+* 1 ns and the sequencer miscounts at ss and ff. The last PULSE argument is the pulse count.
+.subckt bench_clock clk vss params: high=1.8
+VS0 s1 vss PULSE(0 {high / 20} {1u + 0 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS1 s2 s1 PULSE(0 {high / 20} {1u + 1 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS2 s3 s2 PULSE(0 {high / 20} {1u + 2 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS3 s4 s3 PULSE(0 {high / 20} {1u + 3 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS4 s5 s4 PULSE(0 {high / 20} {1u + 4 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS5 s6 s5 PULSE(0 {high / 20} {1u + 5 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS6 s7 s6 PULSE(0 {high / 20} {1u + 6 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS7 s8 s7 PULSE(0 {high / 20} {1u + 7 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS8 s9 s8 PULSE(0 {high / 20} {1u + 8 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS9 s10 s9 PULSE(0 {high / 20} {1u + 9 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS10 s11 s10 PULSE(0 {high / 20} {1u + 10 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS11 s12 s11 PULSE(0 {high / 20} {1u + 11 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS12 s13 s12 PULSE(0 {high / 20} {1u + 12 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS13 s14 s13 PULSE(0 {high / 20} {1u + 13 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS14 s15 s14 PULSE(0 {high / 20} {1u + 14 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS15 s16 s15 PULSE(0 {high / 20} {1u + 15 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS16 s17 s16 PULSE(0 {high / 20} {1u + 16 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS17 s18 s17 PULSE(0 {high / 20} {1u + 17 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS18 s19 s18 PULSE(0 {high / 20} {1u + 18 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+VS19 clk s19 PULSE(0 {high / 20} {1u + 19 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
+.ends bench_clock
+
 * whole front end with its pin drivers and loads, for the transient decks
-* The clock gives 100 cycles from 1 us on, then stops low once ready is long high, as the SoC
-* gates it. Its 5 ns edges are written as PWL vertices every 0.25 ns, because each vertex is a
-* breakpoint. With a plain PULSE ngspice steps through the flops' latching in 1 ns steps and the
-* counter of the sequencer skips states. cnt is a parameter of the instance.
 .subckt bench_afe sp sn en_source outp outn vcm vdda vddd vbench vss params: count=0
 XIREF iref vbench vss bench_iref
 * vcm comes up with the supplies
@@ -38,8 +61,7 @@ VVCM vcm_ramp vss PWL(0 0 2u 0.85)
 RVCM vcm_ramp vcm 1k
 XEP sp elp bench_electrode
 XEN sn eln bench_electrode
-VCLK clk_free vss PWL(0n {vddd*0} 0.25n {vddd*0.05} 0.5n {vddd*0.1} 0.75n {vddd*0.15} 1n {vddd*0.2} 1.25n {vddd*0.25} 1.5n {vddd*0.3} 1.75n {vddd*0.35} 2n {vddd*0.4} 2.25n {vddd*0.45} 2.5n {vddd*0.5} 2.75n {vddd*0.55} 3n {vddd*0.6} 3.25n {vddd*0.65} 3.5n {vddd*0.7} 3.75n {vddd*0.75} 4n {vddd*0.8} 4.25n {vddd*0.85} 4.5n {vddd*0.9} 4.75n {vddd*0.95} 5n {vddd*1} 500n {vddd*1} 500.25n {vddd*0.95} 500.5n {vddd*0.9} 500.75n {vddd*0.85} 501n {vddd*0.8} 501.25n {vddd*0.75} 501.5n {vddd*0.7} 501.75n {vddd*0.65} 502n {vddd*0.6} 502.25n {vddd*0.55} 502.5n {vddd*0.5} 502.75n {vddd*0.45} 503n {vddd*0.4} 503.25n {vddd*0.35} 503.5n {vddd*0.3} 503.75n {vddd*0.25} 504n {vddd*0.2} 504.25n {vddd*0.15} 504.5n {vddd*0.1} 504.75n {vddd*0.05} 505n {vddd*0} 1000n {vddd*0}) r=0 td=1u
-BCLK clk_source vss V = time < 100.9u ? v(clk_free) : 0
+XCLKSRC clk_source vss bench_clock high={vddd}
 XCLK clk_source clk bench_drive
 XENABLE en_source en bench_drive
 VRSTN rst_n_source vss {vddd}

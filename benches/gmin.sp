@@ -24,19 +24,17 @@ XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
-* The run-state op through the pseudo-resistors (up to 1e16 ohm at ss) is not defined in ngspice,
-* whose Newton and gmin stepping fail or stop anywhere within abstol. These inductors hold the
-* DC state that reset leaves, xp at outn and cms at the outputs, and are open at every
-* frequency analysed.
-LHP xp outn 1e24
-LHN xn outp 1e24
-LHC cms outp 1e24
+* The run-state op through the pseudo-resistors (up to 1e17 ohm at ss, 0 C) is not defined in
+* ngspice, whose Newton and gmin stepping fail or stop anywhere. The holds give it the state that
+* reset leaves, each stack at the output that its switch ties it to.
+.include benches/dc_holds.spice
 
 .control
-* The stack nodes sit behind 1e16 ohm and more at ss, where the op does not converge at any
-* smaller shunt. The 1e16 ohm from every node to ground moves no figure but the high-pass
-* corner, which it raises.
-option gshunt=1e-16
+* The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
+* 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
+option vntol=1e-3
+* KLU, because Sparse 1.3 gave a wrong loop gain above 10 kHz once the switch wells joined vcm
+option klu
 op
 set xp_first = $&v(xp)
 ac dec 20 1u 100k
@@ -57,7 +55,11 @@ meas ac gain2_db find gdb2 at=100
 let hp_level2 = gain2_db - 3
 meas ac hp2_hz when gdb2=hp_level2 rise=1
 let hp_shift = abs(hp2_hz - $hp_first) / $hp_first
-let gmin_shift_pct = 100 * max($xp_shift, hp_shift)
+let xp_shift_pct = 100 * $xp_shift
+let hp_shift_pct = 100 * hp_shift
+let gmin_shift_pct = max(xp_shift_pct, hp_shift_pct)
+echo "xp_shift_pct = $&xp_shift_pct"
+echo "hp_shift_pct = $&hp_shift_pct"
 echo "gmin_shift_pct = $&gmin_shift_pct"
 .endc
 

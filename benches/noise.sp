@@ -21,19 +21,15 @@ XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
-* The run-state op through the pseudo-resistors (up to 1e16 ohm at ss) is not defined in ngspice,
-* whose Newton and gmin stepping fail or stop anywhere within abstol. These inductors hold the
-* DC state that reset leaves, xp at outn and cms at the outputs, and are open at every
-* frequency analysed.
-LHP xp outn 1e24
-LHN xn outp 1e24
-LHC cms outp 1e24
+* The run-state op through the pseudo-resistors (up to 1e17 ohm at ss, 0 C) is not defined in
+* ngspice, whose Newton and gmin stepping fail or stop anywhere. The holds give it the state that
+* reset leaves, each stack at the output that its switch ties it to.
+.include benches/dc_holds.spice
 
 .control
-* The stack nodes sit behind 1e16 ohm and more at ss, where the op does not converge at any
-* smaller shunt. The 1e16 ohm from every node to ground moves no figure but the high-pass
-* corner, which it raises.
-option gshunt=1e-16
+* The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
+* 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
+option vntol=1e-3
 op
 let ctl_err_mv = 1000 * max(abs(v(bias_en) - v(vdda)), abs(v(amp_rst)))
 let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))

@@ -14,23 +14,20 @@ VSN sn 0 0.7
 XEP sp elp bench_electrode
 XEN sn eln bench_electrode
 
-XIN elp eln xpn xnn outp outn cmsn amp_rst bias_en vcm vdda 0 raife_input
+XIN elp eln xp xn outp outn cms amp_rst bias_en vcm vdda 0 raife_input
 XCORE xpc xnc outp outn cmsc vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
-* The run-state op through the pseudo-resistors (up to 1e16 ohm at ss) is not defined in ngspice,
-* whose Newton and gmin stepping fail or stop anywhere within abstol. These inductors hold the
-* DC state that reset leaves, xp at outn and cms at the outputs, and are open at every
-* frequency analysed.
-LHP xpn outn 1e24
-LHN xnn outp 1e24
-LHC cmsn outp 1e24
+* The run-state op through the pseudo-resistors (up to 1e17 ohm at ss, 0 C) is not defined in
+* ngspice, whose Newton and gmin stepping fail or stop anywhere. The holds give it the state that
+* reset leaves, each stack at the output that its switch ties it to.
+.include benches/dc_holds.spice
 
 * loop breaks: DC through the inductors, AC injected on the core side
-LXP xpn xpc 1e9
-LXN xnn xnc 1e9
-LCM cmsn cmsc 1e9
+LXP xp xpc 1e9
+LXN xn xnc 1e9
+LCM cms cmsc 1e9
 CXP xpc injp 1
 CXN xnc injn 1
 CCM cmsc injc 1
@@ -39,15 +36,16 @@ VINJN injn 0 dc 0 ac 0.5 180
 VINJC injc 0 dc 0 ac 0
 
 .control
-* The stack nodes sit behind 1e16 ohm and more at ss, where the op does not converge at any
-* smaller shunt. The 1e16 ohm from every node to ground moves no figure but the high-pass
-* corner, which it raises.
-option gshunt=1e-16
+* The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
+* 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
+option vntol=1e-3
+* KLU, because Sparse 1.3 gave a wrong loop gain above 10 kHz once the switch wells joined vcm
+option klu
 op
 
 * differential loop
 ac dec 20 10 1g
-let loop_dm = -(v(xpn) - v(xnn)) / (v(xpc) - v(xnc))
+let loop_dm = -(v(xp) - v(xn)) / (v(xpc) - v(xnc))
 let mag_dm = db(loop_dm)
 let phase_dm = 180 / pi * cph(loop_dm)
 meas ac ugf_dm_hz when mag_dm=0 fall=1
@@ -61,7 +59,7 @@ alter vinjp acmag=0
 alter vinjn acmag=0
 alter vinjc acmag=1
 ac dec 20 10 1g
-let loop_cm = -v(cmsn) / v(cmsc)
+let loop_cm = -v(cms) / v(cmsc)
 let mag_cm = db(loop_cm)
 let phase_cm = 180 / pi * cph(loop_cm)
 meas ac ugf_cm_hz when mag_cm=0 fall=1

@@ -6,7 +6,7 @@
 VDDA vdda 0 PWL(0 0 2u {vdd})
 VDDD vddd 0 PWL(0 0 2u {vddd})
 VBENCH vbench 0 PWL(0 0 2u {vdd})
-VEN en_source 0 PWL(0 0 10u 0 10.005u {vddd})
+VEN en_source 0 PWL(0 0 10.3u 0 10.305u {vddd})
 
 * 2 mV differential tone from 100 us, on a 300 mV electrode offset
 VSP sp 0 SIN(1.0 1m 200 100u)

@@ -6,7 +6,7 @@
 VDDA vdda 0 PWL(0 0 2u {vdd})
 VDDD vddd 0 PWL(0 0 2u {vddd})
 VBENCH vbench 0 PWL(0 0 2u {vdd})
-VEN en_source 0 PWL(0 0 10u 0 10.005u {vddd})
+VEN en_source 0 PWL(0 0 10.3u 0 10.305u {vddd})
 VSP sp 0 1.0
 VSN sn 0 0.7
 XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count={cnt}
@@ -17,7 +17,7 @@ set wr_vecnames
 tran 0.1u 250u
 let en = v(xbench.en)
 let amp_rst = v(xbench.xdut.amp_rst)
-wrdata wake.dat en amp_rst v(outp) v(outn) v(vcm)
+wrdata wake.dat en amp_rst v(outp) v(outn) v(vcm) v(xbench.xdut.cms)
 .endc
 
 .end

@@ -36,8 +36,8 @@ def test_cases_are_small():
         assert path.stat().st_size < 60_000, path.name
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_fresh_ngspice_record(tmp_path, bench):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(CASES / "wake_ngspice.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "wake_ngspice.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
     assert table(tmp_path / "wake_ngspice.dat")[0] == table(CASES / "wake_ngspice.dat")[0]
