@@ -33,8 +33,6 @@ CLN outn 0 0.5p
 * The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
 * 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
 option vntol=1e-3
-* KLU, because Sparse 1.3 gave a wrong loop gain above 10 kHz once the switch wells joined vcm
-option klu
 op
 set xp_first = $&v(xp)
 ac dec 20 1u 100k

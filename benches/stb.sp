@@ -42,6 +42,10 @@ option vntol=1e-3
 * KLU, because Sparse 1.3 gave a wrong loop gain above 10 kHz once the switch wells joined vcm
 option klu
 op
+let ctl_err_mv = 1000 * max(abs(v(bias_en) - v(vdda)), abs(v(amp_rst)))
+let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
+echo "ctl_err_mv = $&ctl_err_mv"
+echo "xp_err_mv = $&xp_err_mv"
 
 * differential loop
 ac dec 20 10 1g
