@@ -21,15 +21,10 @@ XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
-* The run-state op through the pseudo-resistors (up to 1e17 ohm at ss, 0 C) is not defined in
-* ngspice, whose Newton and gmin stepping fail or stop anywhere. The holds give it the state that
-* reset leaves, each stack at the output that its switch ties it to.
+* run-state op with the stacks held as reset leaves them
 .include benches/dc_holds.spice
 
 .control
-* The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
-* 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
-option vntol=1e-3
 op
 let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
 echo "xp_err_mv = $&xp_err_mv"

@@ -21,15 +21,10 @@ XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
-* The run-state op through the pseudo-resistors (up to 1e17 ohm at ss, 0 C) is not defined in
-* ngspice, whose Newton and gmin stepping fail or stop anywhere. The holds give it the state that
-* reset leaves, each stack at the output that its switch ties it to.
+* run-state op with the stacks held as reset leaves them
 .include benches/dc_holds.spice
 
 .control
-* The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
-* 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
-option vntol=1e-3
 op
 let ctl_err_mv = 1000 * max(abs(v(bias_en) - v(vdda)), abs(v(amp_rst)))
 let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
@@ -55,7 +50,7 @@ foreach device m.xcore.xota.xmts1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1b.
   let top = top + inoise_total.$device^2
 end
 let pseudo = 0
-foreach device m.xin.xrfp_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2b.msky130_fd_pr__pfet_01v8
+foreach device m.xin.xrfp_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_3a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_3b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_3a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_3b.msky130_fd_pr__pfet_01v8
   let pseudo = pseudo + inoise_total.$device^2
 end
 let vn_pair_uvrms = 1e6 * sqrt(pair)

@@ -19,9 +19,7 @@ XCORE xpc xnc outp outn cmsc vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 
-* The run-state op through the pseudo-resistors (up to 1e17 ohm at ss, 0 C) is not defined in
-* ngspice, whose Newton and gmin stepping fail or stop anywhere. The holds give it the state that
-* reset leaves, each stack at the output that its switch ties it to.
+* run-state op with the stacks held as reset leaves them
 .include benches/dc_holds.spice
 
 * loop breaks: DC through the inductors, AC injected on the core side
@@ -36,9 +34,6 @@ VINJN injn 0 dc 0 ac 0.5 180
 VINJC injc 0 dc 0 ac 0
 
 .control
-* The stacks' n-wells leave near-floating nodes, so Newton is judged on 1 mV steps rather than
-* 1 uV. The op still lands within tens of uV of a tighter solution where one converges.
-option vntol=1e-3
 * KLU, because Sparse 1.3 gave a wrong loop gain above 10 kHz once the switch wells joined vcm
 option klu
 op

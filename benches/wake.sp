@@ -2,7 +2,7 @@
 .include benches/fixture.spice
 .include spice/raife_afe.spice
 
-* supplies ramp up with en low, so that the run starts from zero and cms starts low
+* supplies ramp up with en low, so that the run starts from zero
 VDDA vdda 0 PWL(0 0 2u {vdd})
 VDDD vddd 0 PWL(0 0 2u {vddd})
 VBENCH vbench 0 PWL(0 0 2u {vdd})

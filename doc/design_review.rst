@@ -50,7 +50,7 @@ First review
        in every run.
      - ``ac`` prints ``hp_hz`` at every corner, ``noise`` prints ``vn_pseudo_uvrms``, ``thd``
        runs at ff, and ``gmin`` reruns the op and the corner at gmin 1e-20. hp_hz is 1.6e-3,
-       2.8e-5 and 0.19 Hz at tt, ss and ff, the stacks add under 0.001 uVrms, THD at ff is
+       2.8e-5 and 0.19 Hz at tt, ss and ff, the stacks add 0.0011 uVrms in .noise (a plain resistor of the same value would add about 0.24 uVrms, by hand), THD at ff is
        0.083 %, and gmin moves hp_hz by at most 0.12 % and v(xp) by less than 0.001 %.
    * - DR5
      - With the CM sense inside the core no pin carries the CM loop alone.

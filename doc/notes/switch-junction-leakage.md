@@ -5,3 +5,5 @@ The first reset and bridge switches were lvt transmission gates. In the ac op at
 The reset and bridge switches are now single pfet_01v8_lvt devices whose n-well is tied to vcm. The junction on xp, xn or cms then sits within a few mV of zero, and the n-well's own junction leaks from vcm, which is a driven pin. With the body at the source potential the device has no body effect, so it conducts well enough at ss, 0 C with its gate at 0 V. The holds now carry 3.5 fA at ff. The ac bench prints this current and the DC shift that it gives through the stacks (`xp_drift_mv`, `cm_drift_mv`, 15 mV and 6 mV at ff). At tt and ss the held currents are below 0.1 fA and change by a factor of ten between ngspice's two matrix solvers, so they are solver noise there. That is why the two rows that compare these shifts with 50 mV and 10 mV are stretch rows, printed but not gating.
 
 In the run state the switch's other junction sits on an output and is forward biased by up to 0.35 V at the top of the swing. That draws a few pA at ff, 70 C from the OTA output into vcm, which the outputs drive easily.
+
+Figures here are from schematic runs of the named bench and corner, with `signoff sim` or plain ngspice on the same decks.

@@ -4,4 +4,6 @@ The first raife_bias sized the NMOS cascode-gate diode at W/L 0.8 against cascod
 
 The cause is that the cascodes and the diode run at 1.5 uA in moderate inversion. There a smaller W/L raises V_GS by only n·U_T·ln(ratio), about 60 mV for a ratio of 5, not by a whole overdrive.
 
-The diode is now W/L 0.084 (0.42/5) against W/L 8 cascodes. The op gives a folding-node margin of 103 mV at tt, 127 mV at ss, 0 C and 76 mV at ff, 70 C. A diode with L 6 gave more margin, but the op at ss no longer converged, so L 5 stays.
+The diode is now W/L 0.084 (0.42/5) against W/L 8 cascodes. The op gives a folding-node margin of 103 mV at tt, 127 mV at ss, 0 C and 76 mV at ff, 70 C. With the whole input network in place, the ac bench now prints 102, 123 and 76 mV (`signoff sim`, schematic). A diode with L 6 gave more margin, but the op at ss no longer converged, so L 5 stays.
+
+Figures here are from schematic ngspice runs of the blocks in scratch decks that were not kept, with the closed loop that the text names.
