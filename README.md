@@ -49,7 +49,7 @@ Two commands do everything on a machine with the tools listed below.
 | Command | What it does | Time |
 |---|---|---|
 | `make demo` | Builds the sequencer netlist, then wakes the whole front end at tt (cnt = 0) and amplifies a 2 mV, 200 Hz tone, printing `wake_us` and `gain_db` | about 8 min |
-| `make test` | Runs the tests of the measurement scripts and generated files, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 6 min on 8 cores (39 CPU minutes) |
+| `make test` | Runs the tests of the measurement scripts and generated files, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 6 min on 8 cores (40 to 42 CPU minutes) |
 
 `.ci/run` installs the Python packages, checks the tools, and runs `make test` with an empty HOME.
 
