@@ -9,6 +9,8 @@ VBE be_source 0 {vdd}
 XBE be_source bias_en bench_drive
 VRST rst_source 0 0
 XRST rst_source amp_rst bench_drive
+VCMR cmr_source 0 0
+XCMR cmr_source cm_rst bench_drive
 
 * both electrodes carry the same AC signal in the CM run
 VSP sp 0 dc 1.0 ac 0.5
@@ -16,7 +18,7 @@ VSN sn 0 dc 0.7 ac 0.5 180
 XEP sp elp bench_electrode
 XEN sn eln bench_electrode
 
-XIN elp eln xp xn outp outn cms amp_rst bias_en vcm vdda 0 raife_input
+XIN elp eln xp xn outp outn cms amp_rst cm_rst bias_en vcm vdda 0 raife_input
 XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
@@ -25,6 +27,8 @@ CLN outn 0 0.5p
 .include benches/dc_holds.spice
 
 .control
+* no transient operating point, which would hide an op that Newton cannot reach
+optran 1 1 1 0 10u 0
 op
 let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
 echo "xp_err_mv = $&xp_err_mv"

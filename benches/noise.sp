@@ -9,6 +9,8 @@ VBE be_source 0 {vdd}
 XBE be_source bias_en bench_drive
 VRST rst_source 0 0
 XRST rst_source amp_rst bench_drive
+VCMR cmr_source 0 0
+XCMR cmr_source cm_rst bench_drive
 
 * input referred to the elp electrode, eln held
 VSP sp 0 dc 1.0 ac 1
@@ -16,7 +18,7 @@ VSN sn 0 dc 0.7
 XEP sp elp bench_electrode
 XEN sn eln bench_electrode
 
-XIN elp eln xp xn outp outn cms amp_rst bias_en vcm vdda 0 raife_input
+XIN elp eln xp xn outp outn cms amp_rst cm_rst bias_en vcm vdda 0 raife_input
 XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
@@ -25,8 +27,10 @@ CLN outn 0 0.5p
 .include benches/dc_holds.spice
 
 .control
+* no transient operating point, which would hide an op that Newton cannot reach
+optran 1 1 1 0 10u 0
 op
-let ctl_err_mv = 1000 * max(abs(v(bias_en) - v(vdda)), abs(v(amp_rst)))
+let ctl_err_mv = 1000 * max(max(abs(v(bias_en) - v(vdda)), abs(v(amp_rst))), abs(v(cm_rst)))
 let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
 echo "ctl_err_mv = $&ctl_err_mv"
 echo "xp_err_mv = $&xp_err_mv"
@@ -46,7 +50,7 @@ foreach device m.xcore.xota.xms1a.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms1b.ms
   let sink = sink + inoise_total.$device^2
 end
 let top = 0
-foreach device m.xcore.xota.xmts1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1c.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1d.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2c.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2d.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2b.msky130_fd_pr__pfet_01v8
+foreach device m.xcore.xota.xmts1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1c.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1d.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1e.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1f.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2c.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2d.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2e.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2f.msky130_fd_pr__pfet_01v8
   let top = top + inoise_total.$device^2
 end
 let pseudo = 0

@@ -9,12 +9,14 @@ VBE be_source 0 {vdd}
 XBE be_source bias_en bench_drive
 VRST rst_source 0 0
 XRST rst_source amp_rst bench_drive
+VCMR cmr_source 0 0
+XCMR cmr_source cm_rst bench_drive
 VSP sp 0 1.0
 VSN sn 0 0.7
 XEP sp elp bench_electrode
 XEN sn eln bench_electrode
 
-XIN elp eln xp xn outp outn cms amp_rst bias_en vcm vdda 0 raife_input
+XIN elp eln xp xn outp outn cms amp_rst cm_rst bias_en vcm vdda 0 raife_input
 XCORE xpc xnc outp outn cmsc vcm iref bias_en vdda 0 raife_core
 CLP outp 0 0.5p
 CLN outn 0 0.5p
@@ -34,10 +36,12 @@ VINJN injn 0 dc 0 ac 0.5 180
 VINJC injc 0 dc 0 ac 0
 
 .control
+* no transient operating point, which would hide an op that Newton cannot reach
+optran 1 1 1 0 10u 0
 * KLU, because Sparse 1.3 gave a wrong loop gain above 10 kHz once the switch wells joined vcm
 option klu
 op
-let ctl_err_mv = 1000 * max(abs(v(bias_en) - v(vdda)), abs(v(amp_rst)))
+let ctl_err_mv = 1000 * max(max(abs(v(bias_en) - v(vdda)), abs(v(amp_rst))), abs(v(cm_rst)))
 let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
 echo "ctl_err_mv = $&ctl_err_mv"
 echo "xp_err_mv = $&xp_err_mv"

@@ -12,12 +12,15 @@ VSN sn 0 0.7
 XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count={cnt}
 
 .control
+* no transient operating point, which would hide an op that Newton cannot reach
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 tran 0.1u 250u
 let en = v(xbench.en)
 let amp_rst = v(xbench.xdut.amp_rst)
-wrdata wake.dat en amp_rst v(outp) v(outn) v(vcm) v(xbench.xdut.cms)
+let cm_rst = v(xbench.xdut.cm_rst)
+wrdata wake.dat en amp_rst v(outp) v(outn) v(vcm) v(xbench.xdut.cms) cm_rst
 .endc
 
 .end

@@ -2,19 +2,24 @@
 //
 // The sequencer powers up the front end after en rises. It asserts bias_en first and
 // holds the amplifier in reset for a fixed settling wait plus cnt + 1 clock cycles,
-// then releases amp_rst and raises ready. Dropping en or rst_n clears every flop at
-// once, without a clock edge, which puts the front end back into power-down.
+// then releases amp_rst and raises ready. cm_rst, which ties the CM sense node to the
+// outputs, is released CM_LEAD_CYCLES before amp_rst, so that the OTA keeps its full
+// differential gain while its offset is stored. Dropping en or rst_n clears every flop
+// at once, without a clock edge, which puts the front end back into power-down.
 
 module raife_seq #(
     // Keeps amp_rst high long enough at cnt = 0 for the OTA offset to be stored on the
     // input capacitors after bias start.
-    parameter int unsigned SETTLE_CYCLES = 40
+    parameter int unsigned SETTLE_CYCLES = 40,
+    // Lets the offset settle onto the input capacitors once the CM sense node is free.
+    parameter int unsigned CM_LEAD_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic [3:0] cnt,
     output logic       bias_en,
+    output logic       cm_rst,
     output logic       amp_rst,
     output logic       ready
 );
@@ -51,6 +56,14 @@ module raife_seq #(
             else if (count != '0)
                 count <= count - 1'b1;
         end
+    end
+
+    // CM sense release
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            cm_rst <= 1'b1;
+        else if (bias_en && count <= COUNT_WIDTH'(CM_LEAD_CYCLES))
+            cm_rst <= 1'b0;
     end
 
     // Reset release

@@ -7,12 +7,13 @@ XMT tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 p
 
 * input pair, 0.75 uA each
 * lvt, so that the tail keeps about 0.3 V at ss, 0 C with 0.85 V in
-XM1 dump cms tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 vcmfb vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 64 um2 a side, because its offset lands on the output common mode one to one
+XM1 dump cms tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 vcmfb vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * loads
-* The vcmfb diode is 2.5 times the small top sources, so they carry 0.3 uA at balance.
-* Its low impedance puts the vcmfb pole near 10 MHz.
+* The vcmfb diode is five units against six of the small top sources on each side, so they carry
+* 0.9 uA at balance. Its low impedance keeps the vcmfb pole several times above the CM crossover.
 XMDA vcmfb vcmfb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDB vcmfb vcmfb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDC vcmfb vcmfb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
