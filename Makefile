@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS    ?= yosys
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF  ?= signoff
 
 HD_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -9,8 +10,8 @@ HD_SPICE   := $(HD_CELLS)/spice/sky130_fd_sc_hd.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq input demo test unit signoff clean
-all: seq
+.PHONY: all seq layout input demo test unit signoff crossings thd-sweep wake-mismatch clean
+all: seq layout
 
 seq: build/raife_seq.spice
 
@@ -21,6 +22,12 @@ build/raife_seq.spice: rtl/raife_seq.sv scripts/raife_seq.ys scripts/seq_netlist
 	$(YOSYS) -q -l build/raife_seq.yosys.log -s scripts/raife_seq.ys
 	$(PYTHON) scripts/seq_netlist.py --cells $(HD_SPICE) build/raife_seq.json $@
 
+# Drawn core
+layout: build/raife_core.gds
+
+build/raife_core.gds: scripts/draw_raife_core.py
+	$(KLAYOUT_PYTHON) scripts/draw_raife_core.py -o $@
+
 # Input network, typed out by its generator
 input:
 	$(PYTHON) scripts/gen_raife_input.py -o spice/raife_input.spice --holds benches/dc_holds.spice
@@ -30,12 +37,26 @@ demo: seq
 	$(SIGNOFF) sim signoff/raife.toml wake --corner tt --at cnt=0
 	$(SIGNOFF) sim signoff/raife.toml top --corner tt
 
+# Longer runs outside CI, recorded in doc/crossings.md
+CROSSINGS := shc,ss_rc_low,ff_rc_high,fs,sf
+crossings: seq
+	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml ac noise stb gmin startup pd --corner $(CROSSINGS) --out build/crossings/raife
+	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml wake --corner $(CROSSINGS) --at cnt=0 --out build/crossings/wake
+	$(SIGNOFF) sim signoff/crossings/raife_core_crossings.toml core_gain --corner $(CROSSINGS) --out build/crossings/core
+
+TONES := 3.75m,4m,4.25m,4.5m,4.75m,5m
+thd-sweep: seq
+	$(SIGNOFF) sim signoff/raife.toml thd --corner ss,fhl --at tone=$(TONES) --out build/thd_sweep
+
+wake-mismatch: seq
+	$(SIGNOFF) sim signoff/raife.toml wake --corner ss --at cnt=0,15 --samples 30 --out build/wake_mismatch
+
 # Measurement scripts and generated files
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole
-signoff: seq
+signoff: seq layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== $$config"; \

@@ -29,6 +29,16 @@ CLN outn 0 0.5p
 * run-state op with the stacks held as reset leaves them
 .include benches/dc_holds.spice
 
+* copies of a folding sink and a tail unit, for V_DS,sat
+ESINKG sink_gate 0 xcore.vbn 0 1
+ESINKP sinkp_drain 0 xcore.fn 0 1
+ESINKN sinkn_drain 0 xcore.fp 0 1
+XSINKP sinkp_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSINKN sinkn_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ETAILG tail_gate 0 xcore.vbt 0 1
+ETAILD tail_drain 0 xcore.tail 0 1
+XTAILC tail_drain tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
 .control
 * no transient operating point, which would hide an op that Newton cannot reach
 optran 1 1 1 0 10u 0
@@ -54,10 +64,12 @@ echo "hold_xp_fa = $&hold_xp_fa"
 echo "hold_cms_fa = $&hold_cms_fa"
 
 * folding sinks and tail, margin above saturation
-let fold_p = @m.xcore.xota.xms1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xms1a.msky130_fd_pr__nfet_01v8[vdsat]
-let fold_n = @m.xcore.xota.xms2a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xms2a.msky130_fd_pr__nfet_01v8[vdsat]
+* V_DS,sat comes from bench copies of a sink unit and a tail unit held at the core's own gate
+* and drain voltages, because the core's devices are renumbered once it is extracted.
+let fold_p = v(xcore.fn) - @m.xsinkp.msky130_fd_pr__nfet_01v8[vdsat]
+let fold_n = v(xcore.fp) - @m.xsinkn.msky130_fd_pr__nfet_01v8[vdsat]
 let fold_margin_mv = 1000 * min(fold_p, fold_n)
-let tail_margin_mv = 1000 * (abs(@m.xcore.xota.xmta.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmta.msky130_fd_pr__pfet_01v8[vdsat]))
+let tail_margin_mv = 1000 * (v(vdda) - v(xcore.tail) - abs(@m.xtailc.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "fold_margin_mv = $&fold_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 

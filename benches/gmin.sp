@@ -42,7 +42,7 @@ meas ac hp_hz when gdb=hp_level rise=1
 set hp_first = $&hp_hz
 
 * gmin 100 times lower must move neither v(xp) nor the corner
-option gmin=1e-20
+option gmin=1e-21
 op
 let xp_shift = abs(v(xp) - $xp_first) / $xp_first
 set xp_shift = $&xp_shift

@@ -40,29 +40,12 @@ setplot noise2
 let vn_uvrms = 1e6 * inoise_total
 echo "vn_uvrms = $&vn_uvrms"
 
-* contributions by device group, in quadrature
-let pair = 0
-foreach device m.xcore.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt m.xcore.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt
-  let pair = pair + inoise_total.$device^2
-end
-let sink = 0
-foreach device m.xcore.xota.xms1a.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms1b.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms1c.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms2a.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms2b.msky130_fd_pr__nfet_01v8 m.xcore.xota.xms2c.msky130_fd_pr__nfet_01v8
-  let sink = sink + inoise_total.$device^2
-end
-let top = 0
-foreach device m.xcore.xota.xmts1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts1b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmts2b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1c.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1d.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1e.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf1f.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2a.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2b.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2c.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2d.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2e.msky130_fd_pr__pfet_01v8 m.xcore.xota.xmtf2f.msky130_fd_pr__pfet_01v8
-  let top = top + inoise_total.$device^2
-end
+* pseudo-resistors' share, in quadrature
+* The core's devices are renumbered once it is extracted, so only the input network's are named.
 let pseudo = 0
 foreach device m.xin.xrfp_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_3a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_3b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_3a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_3b.msky130_fd_pr__pfet_01v8
   let pseudo = pseudo + inoise_total.$device^2
 end
-let vn_pair_uvrms = 1e6 * sqrt(pair)
-let vn_sink_uvrms = 1e6 * sqrt(sink)
-let vn_top_uvrms = 1e6 * sqrt(top)
-echo "vn_pair_uvrms = $&vn_pair_uvrms"
-echo "vn_sink_uvrms = $&vn_sink_uvrms"
-echo "vn_top_uvrms = $&vn_top_uvrms"
 let vn_pseudo_uvrms = 1e6 * sqrt(pseudo)
 echo "vn_pseudo_uvrms = $&vn_pseudo_uvrms"
 .endc

@@ -50,7 +50,9 @@ def copy_figures(record, time, prefix):
         raise MeasureError(f"{prefix} bias_en is low at the end of the record")
 
     # supply ramp done, then every bias_en rise after it
-    top = supply.max()
+    top = supply[-1]
+    if top <= 0:
+        raise MeasureError(f"{prefix} supply ends at {top:.4g} V")
     ramp = crossings(time, supply, SUPPLY_DONE * top, rising=True)
     if len(ramp) == 0:
         raise MeasureError(f"{prefix} supply never reaches {SUPPLY_DONE:.0%} of its final value")

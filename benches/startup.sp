@@ -32,6 +32,9 @@ VSLOWB vslowb 0 PWL(0 0 1m {vdd})
 VSLOWC vslowc 0 PWL(0 0 1m 0.85)
 XSLOW vslow vslowb vslowc vslow 0 bench_startup
 
+* The trapezoidal rule rang on the iref node with period 2 steps at ss, so the run uses Gear.
+.options method=gear
+
 .control
 * no transient operating point, which would hide a start that does not converge
 optran 1 1 1 0 10u 0

@@ -8,7 +8,7 @@ XMIP bias_enb bias_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=
 XMIN bias_enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * iref gate, opens in power-down so that iref stops
-XMEN vbn bias_en iref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEN vbn bias_en iref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbn from iref through a replica of the sink and its cascode
 * The replica sink sits at the folding-node voltage, so the 3:1 copy into the sinks holds.

@@ -7,9 +7,9 @@ XMT tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 p
 
 * input pair, 0.75 uA each
 * lvt, so that the tail keeps about 0.3 V at ss, 0 C with 0.85 V in
-* 64 um2 a side, because its offset lands on the output common mode one to one
-XM1 dump cms tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2 vcmfb vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 64 um2 a side in two fingers, because its offset lands on the output common mode one to one
+XM1 dump cms tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2 vcmfb vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * loads
 * The vcmfb diode is five units against six of the small top sources on each side, so they carry

@@ -1,6 +1,6 @@
 * raife_ota: PMOS-input folded-cascode OTA, fully differential
 
-.subckt raife_ota xp xn outp outn vbp vbpc vbn vbnc vbt vcmfb vdda vss
+.subckt raife_ota xp xn outp outn fn fp tail vbp vbpc vbn vbnc vbt vcmfb vdda vss
 
 * tail, 6 uA
 * L 8 for output resistance, so that the 4:1 copy of the vbt replica holds at every corner
