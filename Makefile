@@ -10,7 +10,7 @@ HD_SPICE   := $(HD_CELLS)/spice/sky130_fd_sc_hd.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout input demo test unit signoff crossings thd-sweep wake-mismatch clean
+.PHONY: all seq layout plot input demo test unit signoff crossings thd-sweep wake-mismatch clean
 all: seq layout
 
 seq: build/raife_seq.spice
@@ -27,6 +27,10 @@ layout: build/raife_core.gds
 
 build/raife_core.gds: scripts/draw_raife_core.py
 	$(KLAYOUT_PYTHON) scripts/draw_raife_core.py -o $@
+
+# Picture of the drawn core for the README
+plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_raife_core.py build/raife_core.gds -o doc/raife_core.png
 
 # Input network, typed out by its generator
 input:
@@ -52,7 +56,7 @@ wake-mismatch: seq
 	$(SIGNOFF) sim signoff/raife.toml wake --corner ss --at cnt=0,15 --samples 30 --out build/wake_mismatch
 
 # Measurement scripts and generated files
-unit:
+unit: layout
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole

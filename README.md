@@ -5,51 +5,70 @@ Raife is a duty-cycled ECG front end for a wearable patch SoC, built on SKY130 a
 ```
             +--------------------------------+
  elp ------>| raife_input                    |--- xp, xn ---->+----------------------+
- eln ------>| Cin 100 units, Cf 1 unit,      |<-- outp, outn -| raife_core           |---> outp, outn
+ eln ------>| Cin 100 units, Cf 1 unit,      |<-- outp, outn -| raife_core (drawn)   |---> outp, outn
             | pseudo-resistor stacks,        |--- cms ------->| folded-cascode OTA,  |     0.5 pF each
-            | CM sense units, reset switches,|                | wide-swing bias,     |
+            | CM sense units, tee switches,  |                | wide-swing bias,     |
             | power-down clamps              |                | CMFB amplifier       |<--- vcm, iref
             +--------------------------------+                +----------------------+
-                      ^ amp_rst                                         ^ bias_en
-               +------+-------------------------------------------------+
+                 ^ amp_rst  ^ cm_rst                                    ^ bias_en
+               +-+----------+-------------------------------------------+
                | raife_seq (SystemVerilog, sky130_fd_sc_hd cells)        |---> ready
                +---------------------------------------------------------+
                  ^ clk (1 MHz), rst_n, en, cnt[3:0]
 ```
 
+The core (OTA, bias and CMFB amplifier) is drawn by `scripts/draw_raife_core.py` and every row of the front end is simulated on its extracted netlist. The input network and the sequencer stay schematic.
+
+![Drawn core](doc/raife_core.png)
+
+The drawn core measures 173.9 x 133.4 um (23 205 um2) and carries 1753 fF of extracted wiring capacitance (`signoff run signoff/raife_core.toml`, Magic extraction, capacitance only). It passes KLayout's and Magic's DRC and matches `spice/raife_core.spice` in LVS with 88 devices. Its own row, the open-loop gain of the core alone at 1 Hz, is 77.3 to 81.0 dB over tt, ss, ff and fhl against the 72 dB that the gain budget needs.
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/raife.toml BENCH --corner CORNER` on the sources of this commit. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C). The whole CI run (`make test`) repeats the same runs with the same seeds.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C) and fhl, the fast and hot end at low supply (ff, 1.62 V, 70 C, low R and C), where switch leakage and output headroom are worst. Extracted figures come from one whole `signoff run signoff/raife.toml` on the sources of this commit, schematic figures from `signoff sim signoff/raife.toml BENCH --schematic` on the same sources. Each cell gives the extracted figure at that corner, with the schematic one in parentheses. Mismatch rows run at tt only.
 
-| Row | Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| gain | ac.gain_db | 39 to 41 dB | 39.90 | 39.91 | 39.88 |
-| hp_corner | ac.hp_hz | reported | 1.6e-3 | 2.8e-5 | 0.19 |
-| noise | noise.vn_uvrms | at most 6 uVrms (stretch 4) | 4.72 | 4.79 | 4.79 |
-| swing | thd.swing_vpp | at least 1.4 Vpp | 1.422 | 1.424 | 1.416 |
-| thd | thd.thd_pct | at most 1 % | 0.034 | 0.032 | 0.083 |
-| pm_dm | stb.pm_dm_deg | at least 60 deg | 90.5 | 90.4 | 90.6 |
-| pm_cm | stb.pm_cm_deg | at least 55 deg | 84.5 | 84.7 | 84.6 |
-| cmrr | cmrr.cmrr_db, worst of 30 seeds | at least 55 dB | 78.8 | | |
-| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.7 | 43.7 | 43.7 |
-| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.7 | 58.7 | 58.7 |
-| power | power.power_uw | at most 50 uW | 35.0 | | |
-| pd_analog | pd.ipd_analog_na | at most 200 nA | 0.0086 | 0.0040 | 0.050 |
-| pd_logic | pd.ipd_logic_na | reported | 0.14 | 0.037 | 1.96 |
-| function_tt, function | top.gain_db | 39 to 41 dB | 39.90 | 39.91 | 39.87 |
+| Row | Figure | Limit | tt | ss | ff | fhl |
+|---|---|---|---|---|---|---|
+| gain | ac.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.92) | 39.87 (39.88) | 39.87 (39.87) |
+| hp_corner | ac.hp_hz | reported | 1.6e-3 (1.6e-3) | 2.8e-5 (2.8e-5) | 0.19 (0.19) | 0.19 (0.19) |
+| noise | noise.vn_uvrms | at most 6 uVrms (stretch 4) | 4.96 (4.95) | 4.92 (4.90) | 5.06 (5.04) | 5.07 (5.05) |
+| swing | thd.swing_vpp | at least 1.4 Vpp | 1.481 (1.481) | 1.483 (1.483) | 1.473 (1.474) | 1.469 (1.469) |
+| thd | thd.thd_pct | at most 1 % | 0.044 (0.043) | 0.045 (0.044) | 0.106 (0.104) | 0.198 (0.196) |
+| pm_dm | stb.pm_dm_deg | at least 60 deg | 90.2 (90.4) | 90.2 (90.4) | 90.3 (90.6) | 90.3 (90.6) |
+| pm_cm | stb.pm_cm_deg | at least 55 deg | 72.9 (75.2) | 73.3 (75.3) | 72.9 (75.2) | 72.9 (75.1) |
+| cmrr | cmrr.cmrr_db, worst of 30 seeds | at least 55 dB | 69.4 (79.1) | | | |
+| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.7 (43.7) | 43.7 (43.7) | 43.7 (43.7) | 43.7 (43.7) |
+| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.7 (58.7) | 58.7 (58.7) | 58.7 (58.7) | 58.7 (58.7) |
+| power | power.power_uw | at most 50 uW | 35.0 (35.0) | | | |
+| pd_analog | pd.ipd_analog_na | at most 200 nA | 0.056 (0.027) | 0.053 (0.020) | 0.111 (0.074) | 0.109 (0.067) |
+| pd_logic | pd.ipd_logic_na | reported | 0.157 (0.157) | 0.043 (0.043) | 2.17 (2.17) | 1.16 (1.16) |
+| function_tt, function | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.88) | 39.87 (39.87) |
+| fold_margin | ac.fold_margin_mv | at least 50 mV | 102 (102) | 128 (128) | 76 (76) | 76 (76) |
+| tail_margin | ac.tail_margin_mv | at least 50 mV | 385 (385) | 76 (77) | 721 (721) | 361 (361) |
+| thd_cm_error | thd.cm_err_mv | at most 10 mV | 0.18 (0.19) | 1.84 (1.82) | 0.22 (0.20) | 0.94 (0.95) |
+| cmrr_inputs | cmrr.xp_err_mv, worst of 30 seeds | at most 50 mV | 8.0 (9.5) | | | |
+| wake_seeds_dm | wake.dm_final_mv, 10 seeds a count | -10 to 10 mV | -1.2 to 2.3 | | | |
+| wake_seeds_cm | wake.cm_final_mv, 10 seeds a count | -10 to 10 mV | -4.9 to 6.7 | | | |
+| startup | startup.startup_us | at most 20 us | 11.2 (11.0) | 14.4 (14.6) | 10.6 (10.3) | 10.0 (9.7) |
+| startup_iref | startup.fast_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) |
+| gmin_shift | gmin.gmin_shift_pct | at most 1 % | 0.0002 (0.001) | 0.40 (0.41) | 0.0001 (0.001) | 0.002 (0.002) |
 
-The wide-swing bias leaves the folding sinks 123 mV above V_DS,sat at ss, 0 C, 1.62 V (`fold_margin_mv` from the op of `signoff sim signoff/raife.toml ac --corner ss`), against the 50 mV that the specification asks for. It is 102 mV at tt and 76 mV at ff.
+The wide-swing bias leaves the folding sinks 128 mV above V_DS,sat at ss, 0 C, 1.62 V on the extracted core (`fold_margin_mv` from the op of the ac bench), against the 50 mV that the specification asks for.
 
-The rows of the model, the sequencer's own bench and reset test and its OpenROAD flow are not built yet. They, the drawn core and every other open item are listed in `signoff/pending` with their reasons, and CI prints that list.
+Over 10 fixed mismatch seeds at tt the wake ends with the differential output within 2.3 mV and the output common mode within 6.7 mV of vcm, at cnt = 0 and 15 (extracted, rows `wake_seeds_dm` and `wake_seeds_cm`). Runs outside CI (the crossings of the supply and temperature ranges, THD against swing, and 30 wake seeds at ss) are recorded in [doc/crossings.md](doc/crossings.md).
+
+The rows of the model, the sequencer's own bench and reset test and its OpenROAD flow are not built yet. They and every other open item are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Running it
 
-Two commands do everything on a machine with the tools listed below.
-
 | Command | What it does | Time |
 |---|---|---|
-| `make demo` | Builds the sequencer netlist, then wakes the whole front end at tt (cnt = 0) and amplifies a 2 mV, 200 Hz tone, printing `wake_us` and `gain_db` | about 8 min |
-| `make test` | Runs the tests of the measurement scripts and generated files, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 6 min on 8 cores (40 to 42 CPU minutes) |
+| `make demo` | Builds the sequencer netlist and the drawn core, then wakes the whole front end at tt (cnt = 0) and amplifies a 2 mV, 200 Hz tone, printing `wake_us` and `gain_db` | about 8 min |
+| `make test` | Runs the tests of the measurement scripts, the generated files and the drawing, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | CI_TIME |
+| `make crossings` | The short benches at the crossings of the ranges, outside CI | about 15 min on 8 cores |
+| `make thd-sweep` | THD against output swing at ss and fhl | about 10 min on 8 cores |
+| `make wake-mismatch` | Wake at cnt = 0 and 15 with 30 fixed seeds at ss | about 30 min on 8 cores |
+| `make plot` | Redraws `doc/raife_core.png` from the drawn core | seconds |
 
 `.ci/run` installs the Python packages, checks the tools, and runs `make test` with an empty HOME.
 
@@ -57,10 +76,12 @@ Two commands do everything on a machine with the tools listed below.
 
 | Tool | Used for |
 |---|---|
-| `signoff` | The project's sign-off. It runs every bench at every corner and judges each figure against the locked rows. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run ends in SIGNOFF OPEN. |
+| `signoff` | The project's sign-off. It runs every bench at every corner, checks the drawn core's DRC, LVS and extraction, and judges each figure against the locked rows. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run ends in SIGNOFF OPEN. |
 | ngspice 45 | Every simulation, through `signoff` |
+| KLayout's Python module | The drawing script and its picture |
+| Magic and Netgen | DRC, extraction and LVS of the drawn core, through `signoff` |
 | Yosys with read_slang | Synthesis of the sequencer to sky130_fd_sc_hd cells |
-| sky130A under `$PDK_ROOT` | Device models and standard cells |
+| sky130A under `$PDK_ROOT` | Device models, standard cells and rule decks |
 | Python 3 with NumPy and pytest | Measurement scripts, netlist generators and their tests |
 
 ## Files
@@ -68,12 +89,20 @@ Two commands do everything on a machine with the tools listed below.
 | Path | Contents |
 |---|---|
 | `spice/` | One block a file: `raife_ota`, `raife_bias`, `raife_cmfb`, `raife_core`, `raife_input` (typed out by `scripts/gen_raife_input.py`), and the top level `raife_afe` |
+| `scripts/draw_raife_core.py` | Draws the core into `build/raife_core.gds` (`make layout`); `scripts/plot_raife_core.py` writes its picture |
 | `rtl/raife_seq.sv` | Wake sequencer. `make seq` synthesises it and writes `build/raife_seq.spice` |
-| `benches/` | One ngspice deck a bench, the shared sources in `fixture.spice`, and the wake and THD measurement scripts |
-| `signoff/` | `raife.toml`, the locked `raife.limits.toml`, and `pending` |
-| `tests/` | Tests of the measurement scripts and generators, with their inputs in `tests/cases/` |
-| `doc/` | The design review table and short notes on each design failure met so far |
+| `benches/` | One ngspice deck a bench, the shared sources in `fixture.spice`, and the wake, THD and start-up measurement scripts |
+| `signoff/` | `raife.toml` (the front end), its locked `raife.limits.toml`, `raife_core.toml` (the drawn core), `pending`, and the configurations of the runs outside CI in `crossings/` |
+| `tests/` | Tests of the measurement scripts, generators and drawing, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | The design review table, the record of the runs outside CI, and short notes on each design failure met so far |
 
 ## Wake sequence
 
-With en low the sequencer holds bias_en low and amp_rst high. The power-down clamps hold outp and outn at vcm, the reset switches tie xp and xn to the outputs, and the bridges tie cms to them as well, so every high-impedance node starts from vcm. After en passes the two-flop synchroniser, bias_en rises and the sequencer waits a fixed 40 cycles for the bias and the output common mode to settle, then cnt + 1 more cycles, before it drops amp_rst and raises ready. At 1 MHz, amp_rst falls 43.7 us after en at cnt = 0 and 58.7 us after it at cnt = 15, and the outputs are already inside their 10 mV bands at that moment at every corner.
+With en low the sequencer holds bias_en low and amp_rst and cm_rst high. The power-down clamps hold outp and outn at vcm, the reset switches tie xp and xn to the outputs, and the CM sense bridges tie cms to them as well, so every high-impedance node starts from vcm. After en passes the two-flop synchroniser, bias_en rises and the sequencer waits a fixed 40 cycles plus cnt + 1 cycles before it drops amp_rst and raises ready. The bridges open 8 cycles before amp_rst falls, so that while the OTA's offset settles onto Cin the two outputs are not joined and each side is a follower with the OTA's full gain.
+
+| Event | Cycles after bias_en rises | Time after en at cnt = 0 | at cnt = 15 |
+|---|---|---|---|
+| cm_rst falls | 33 + cnt | 35.7 us | 50.7 us |
+| amp_rst falls, ready rises | 41 + cnt | 43.7 us | 58.7 us |
+
+At 1 MHz the outputs are already inside their 10 mV bands when amp_rst falls, at every corner and in every mismatch seed of the CI run.

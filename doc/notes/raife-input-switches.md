@@ -13,3 +13,5 @@ A first version used tee switches on xp and cms, with the device on the high-imp
 A 10 Mohm bridge built from six 0.42/16 um nfets released enough channel charge to move cms by 110 mV at ff when amp_rst fell, and cms carries only the two sense units. The bridge is now a single minimum lvt pfet.
 
 Figures here are from schematic runs of the named bench and corner, with `signoff sim` or plain ngspice on the same decks.
+
+The single switches were later replaced by tees, because at ff, 70 C and 1.62 V they conducted from a high output into xp, xn and cms (see the note on tee switches).

@@ -7,3 +7,5 @@ The reset and bridge switches are now single pfet_01v8_lvt devices whose n-well 
 In the run state the switch's other junction sits on an output and is forward biased by up to 0.35 V at the top of the swing. That draws a few pA at ff, 70 C from the OTA output into vcm, which the outputs drive easily.
 
 Figures here are from schematic runs of the named bench and corner, with `signoff sim` or plain ngspice on the same decks.
+
+The single pfets later gave way to tees with the same well on vcm (see the note on tee switches), which keep the junction on xp, xn and cms near 0 V in the same way.
