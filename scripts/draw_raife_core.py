@@ -144,6 +144,25 @@ def guard_ring(cell, kind, inner, width=TAP):
     return outer
 
 
+def ring_side(ring, which):
+    """The west ("w") or east ("e") side of a guard ring."""
+    if which == "w":
+        return db.Box(ring.left, ring.bottom, ring.left + TAP, ring.top)
+    return db.Box(ring.right - TAP, ring.bottom, ring.right, ring.top)
+
+
+def ring_sides(ring):
+    return ring_side(ring, "w"), ring_side(ring, "e")
+
+
+def edge_pad(cell, pads, outer, net, y, side):
+    """A 1 um met2 pad at height y on the west ("w") or east ("e") edge of a region's outer ring."""
+    x = outer.left if side == "w" else outer.right - PAD
+    box = shape(cell, "met2", db.Box(x, y - PAD // 2, x + PAD, y + PAD // 2))
+    pads[net].append(box)
+    return box
+
+
 def mosfet(cell, kind, x, y, w, l, gates, strips, heads=None, dummies=0):
     """Gate fingers side by side on one diffusion with its lower-left corner at (x, y).
 
@@ -302,11 +321,8 @@ def draw_pair_tail(layout):
     inner = outer.enlarged(-TAP, -TAP)
     middle = tap(cell, "p", db.Box(inner.left, tail_well.top + GAP, inner.right, tail_well.top + GAP + TAP))
 
-    def edge_pad(net, y, side):
-        x = outer.left if side == "w" else outer.right - PAD
-        box = shape(cell, "met2", db.Box(x, y - PAD // 2, x + PAD, y + PAD // 2))
-        pads[net].append(box)
-        return box
+    def pad(net, y, side):
+        return edge_pad(cell, pads, outer, net, y, side)
 
     def track(row, net, low, high, left, right):
         box = shape(cell, "met2", db.Box(left, row.diff.bottom + low, right, row.diff.bottom + high))
@@ -315,15 +331,11 @@ def draw_pair_tail(layout):
                 via_stack(cell, strip & box, "met1", "met2")
         return box
 
-    def ring_sides(ring):
-        return (db.Box(ring.left, ring.bottom, ring.left + TAP, ring.top),
-                db.Box(ring.right - TAP, ring.bottom, ring.right, ring.top))
-
     # tail array: vdda to its ring and the west pad, tail up to the pair's ring
     vdda = track(tail, "vdda", 5000, 7000, outer.left, tail_ring.right)
     for side in ring_sides(tail_ring):
         via_stack(cell, side & vdda, "met1", "met2")
-    edge_pad("vdda", vdda.center().y, "w")
+    pad("vdda", vdda.center().y, "w")
     tail_bus = track(tail, "tail", 16000, 18000, tail.strips[1][1].left, tail.strips[-2][1].right)
     # tail leaves its bus straight up on met2, over both rings, to the pair's ring
     centre = snap(diff.center().x)
@@ -334,10 +346,10 @@ def draw_pair_tail(layout):
     [(net, _, bar)] = tail.bars
     via_stack(cell, bar, "li1", "met2")
     wire(cell, "met2", (bar.left, bar.center().y), (outer.right, bar.center().y), bar.height())
-    edge_pad(net, bar.center().y, "e")
+    pad(net, bar.center().y, "e")
 
     # substrate
-    via_stack(cell, ring_sides(outer)[0] & edge_pad("vss", middle.center().y, "w"), "met1", "met2")
+    via_stack(cell, ring_sides(outer)[0] & pad("vss", middle.center().y, "w"), "met1", "met2")
 
     # pair rows: fn, tail and fp buses, mirrored in the second row
     slots = [(1500, 2500), (4500, 5500), (7500, 8500)]
@@ -374,7 +386,7 @@ def draw_pair_tail(layout):
             wire(cell, "met2", (outer.left, y), (box.left, y), box.height())
         else:
             wire(cell, "met2", (box.right, y), (outer.right, y), box.height())
-        edge_pad(net, y, side)
+        pad(net, y, side)
 
     # region origin at its lower-left corner
     shift = db.Trans(-cell.bbox().left, -cell.bbox().bottom)
@@ -477,19 +489,14 @@ def draw_ota_load(layout):
     outer = guard_ring(cell, "p", db.Box(inner_left, array.bottom - 1000, inner_right, well.top + GAP))
     tap(cell, "p", db.Box(inner_left, bar_y, inner_right, bar_y + TAP))
 
-    def sides(box):
-        return (db.Box(box.left, box.bottom, box.left + TAP, box.top),
-                db.Box(box.right - TAP, box.bottom, box.right, box.top))
-
-    def edge_pad(net, y, side):
-        x = outer.left if side == "w" else outer.right - PAD
-        pads[net].append(shape(cell, "met2", db.Box(x, y - PAD // 2, x + PAD, y + PAD // 2)))
+    def pad(net, y, side):
+        edge_pad(cell, pads, outer, net, y, side)
 
     def across(net, bar, side):
         # Bias lines run the whole width, so they cross both sides of the differential wiring alike.
         y = bar.center().y
         wire(cell, "met2", (outer.left, y), (outer.right, y), bar.height())
-        edge_pad(net, y, side)
+        pad(net, y, side)
 
     # sink rows: fn and fp over the whole row to their risers, each between a vss track and
     # either another or the gate bar
@@ -500,10 +507,10 @@ def draw_ota_load(layout):
                            "vss": (outer.left, outer.right)}[net]
             box = db.Box(left, row.diff.bottom + low, right, row.diff.bottom + low + TRACK)
             spans[net].append(strap(cell, box, row.strips, net))
-    for side in sides(outer):
+    for side in ring_sides(outer):
         for box in spans["vss"]:
             via_stack(cell, side & box, "met1", "met2")
-    edge_pad("vss", spans["vss"][0].center().y, "w")
+    pad("vss", spans["vss"][0].center().y, "w")
     bars = [bar for row in sinks for _, _, bar in row.bars]
     for bar in bars:
         via_stack(cell, bar, "li1", "met2")
@@ -521,7 +528,7 @@ def draw_ota_load(layout):
         else:
             box = db.Box(min(s.left for s in strips), y, outer.right, y + TRACK)
         spans[net].append(strap(cell, box, device.strips, net))
-        edge_pad(net, box.center().y, side)
+        pad(net, box.center().y, side)
     for net, x in risers.items():
         boxes = spans[net]
         riser = shape(cell, "met1", db.Box(x, min(b.bottom for b in boxes), x + RISER, max(b.top for b in boxes)))
@@ -543,7 +550,7 @@ def draw_ota_load(layout):
             wire(cell, "met2", (outer.left, y), (lift.right, y), TRACK)
         else:
             wire(cell, "met2", (lift.left, y), (outer.right, y), TRACK)
-        edge_pad(net, y, side)
+        pad(net, y, side)
 
     # PMOS cascodes: vbpc across, sn and sp up out of the outer strip
     gates = [pmos[key].bars[0][2] for key in "np"]
@@ -595,19 +602,19 @@ def draw_ota_load(layout):
             feeds.append((net, shape(cell, "met1", db.Box(strip.left, above[net].bottom, strip.right, strip.bottom))))
     via_stack(cell, bar, "li1", "met2")
     wire(cell, "met2", (bar.right, bar.center().y), (outer.right, bar.center().y), bar.height())
-    edge_pad("vcmfb", bar.center().y, "e")
+    pad("vcmfb", bar.center().y, "e")
 
     # channel: sn and sp from one PMOS cascode to the other, vdda between the n-well's sides
     for net, box in tracks:
         if net == "vdda":
             box = strap(cell, box & db.Box(ring.left, box.bottom, ring.right, box.top), feeds, net)
-            for side in sides(ring):
+            for side in ring_sides(ring):
                 via_stack(cell, side & box, "met1", "met2")
         else:
             strap(cell, db.Box(pmos["n"].diff.left, box.bottom, pmos["p"].diff.right, box.top), feeds, net)
     y = tracks[-1][1].center().y
     wire(cell, "met2", (outer.left, y), (ring.left, y), TRACK)
-    edge_pad("vdda", y, "w")
+    pad("vdda", y, "w")
 
     # region origin at its lower-left corner
     shift = db.Trans(-cell.bbox().left, -cell.bbox().bottom)
@@ -659,13 +666,8 @@ def draw_cmfb(layout):
     outer = guard_ring(cell, "p", db.Box(risers["dump"] - 1000, tail.diff.bottom - 1000,
                                          risers["vcmfb"] + RISER + 1000, well.top + GAP))
 
-    def sides(box):
-        return (db.Box(box.left, box.bottom, box.left + TAP, box.top),
-                db.Box(box.right - TAP, box.bottom, box.right, box.top))
-
-    def edge_pad(net, y, side):
-        x = outer.left if side == "w" else outer.right - PAD
-        pads[net].append(shape(cell, "met2", db.Box(x, y - PAD // 2, x + PAD, y + PAD // 2)))
+    def pad(net, y, side):
+        edge_pad(cell, pads, outer, net, y, side)
 
     def lead_out(bar, side):
         y = bar.center().y
@@ -676,13 +678,13 @@ def draw_cmfb(layout):
     # tail: vss to the ring and the west pad, vbcm out east
     low = tail.diff.bottom + 500
     vss = strap(cell, db.Box(outer.left, low, outer.right, low + TRACK), tail.strips, "vss")
-    for side in sides(outer):
+    for side in ring_sides(outer):
         via_stack(cell, side & vss, "met1", "met2")
-    edge_pad("vss", vss.center().y, "w")
+    pad("vss", vss.center().y, "w")
     [(_, _, bar)] = tail.bars
     via_stack(cell, bar, "li1", "met2")
     lead_out(bar, "e")
-    edge_pad("vbcm", bar.center().y, "e")
+    pad("vbcm", bar.center().y, "e")
 
     # The pair's two tail strips drop straight onto the tail's drain track, so both sides of the
     # pair see the same source wiring.
@@ -698,7 +700,7 @@ def draw_cmfb(layout):
             bar = bar & db.Box(middle - 500, bar.bottom, middle + 500, bar.top)
         via_stack(cell, bar, "li1", "met2")
         lead_out(bar, "w")
-        edge_pad(net, bar.center().y, "w")
+        pad(net, bar.center().y, "w")
 
     # pair drains: dump west to its riser, vcmfb east to its riser and the pad
     spans = collections.defaultdict(list)
@@ -708,7 +710,7 @@ def draw_cmfb(layout):
     low = pair.diff.bottom + 4300
     spans["vcmfb"].append(strap(cell, db.Box(pair.strips[3][1].left, low, outer.right, low + TRACK),
                                 pair.strips, "vcmfb"))
-    edge_pad("vcmfb", low + TRACK // 2, "e")
+    pad("vcmfb", low + TRACK // 2, "e")
 
     # dump diode: drains up to the gate bar on li1, the bar out west to the dump riser
     [(_, _, bar)] = diode.bars
@@ -728,8 +730,8 @@ def draw_cmfb(layout):
     [source] = [strip for net, strip in pullup.strips if net == "vdda"]
     [drain] = [strip for net, strip in pullup.strips if net == "vcmfb"]
     vdda = strap(cell, db.Box(outer.left, low, source.right, low + TRACK), strips, "vdda")
-    via_stack(cell, sides(ring)[0] & vdda, "met1", "met2")
-    edge_pad("vdda", vdda.center().y, "w")
+    via_stack(cell, ring_sides(ring)[0] & vdda, "met1", "met2")
+    pad("vdda", vdda.center().y, "w")
     spans["vcmfb"].append(strap(cell, db.Box(drain.left, low, risers["vcmfb"] + RISER, low + TRACK),
                                 strips, "vcmfb"))
 
@@ -737,7 +739,7 @@ def draw_cmfb(layout):
     [(_, _, bar)] = pullup.bars
     via_stack(cell, bar, "li1", "met2")
     lead_out(bar, "e")
-    edge_pad("bias_en", bar.center().y, "e")
+    pad("bias_en", bar.center().y, "e")
 
     # risers
     for net, x in risers.items():
@@ -811,12 +813,6 @@ def drop(cell, metal, track):
     """met1 from a strip or landing straight across to a met2 track, with the via there."""
     shape(cell, "met1", db.Box(metal.left, min(metal.bottom, track.bottom), metal.right, max(metal.top, track.top)))
     via_stack(cell, db.Box(metal.left, track.bottom, metal.right, track.top), "met1", "met2")
-
-
-def ring_side(ring, which):
-    if which == "w":
-        return db.Box(ring.left, ring.bottom, ring.left + TAP, ring.top)
-    return db.Box(ring.right - TAP, ring.bottom, ring.right, ring.top)
 
 
 def draw_bias(layout):
@@ -997,9 +993,7 @@ def draw_bias(layout):
     pads = collections.defaultdict(list)
 
     def pad(net, y):
-        box = shape(cell, "met2", db.Box(outer.right - PAD, y - PAD // 2, outer.right, y + PAD // 2))
-        pads[net].append(box)
-        return box
+        return edge_pad(cell, pads, outer, net, y, "e")
 
     iref = exits.pop("iref")[0]
     shape(cell, "met2", db.Box(iref.left, iref.bottom, outer.right, iref.top))
