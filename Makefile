@@ -43,16 +43,17 @@ demo: seq
 
 # Longer runs outside CI, recorded in doc/crossings.md
 CROSSINGS := shc,ss_rc_low,ff_rc_high,fs,sf
-crossings: seq
-	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml ac noise stb gmin startup pd --corner $(CROSSINGS) --out build/crossings/raife
-	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml wake --corner $(CROSSINGS) --at cnt=0 --out build/crossings/wake
+crossings: seq layout
+	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml ac noise stb gmin startup pd --corner $(CROSSINGS) --samples 0 --out build/crossings/raife
+	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml wake --corner $(CROSSINGS) --at cnt=0 --samples 0 --out build/crossings/wake
 	$(SIGNOFF) sim signoff/crossings/raife_core_crossings.toml core_gain --corner $(CROSSINGS) --out build/crossings/core
 
-TONES := 3.75m,4m,4.25m,4.5m,4.75m,5m
-thd-sweep: seq
-	$(SIGNOFF) sim signoff/raife.toml thd --corner ss,fhl --at tone=$(TONES) --out build/thd_sweep
+# The sweep runs past 1 % THD on purpose, so the missed rows do not stop make.
+TONES := 3.75m,4m,4.25m,4.5m,4.75m,5m,5.25m,5.5m
+thd-sweep: seq layout
+	-$(SIGNOFF) sim signoff/raife.toml thd --corner ss,fhl --at tone=$(TONES) --out build/thd_sweep
 
-wake-mismatch: seq
+wake-mismatch: seq layout
 	$(SIGNOFF) sim signoff/raife.toml wake --corner ss --at cnt=0,15 --samples 30 --out build/wake_mismatch
 
 # Measurement scripts and generated files

@@ -19,6 +19,8 @@ Raife is a duty-cycled ECG front end for a wearable patch SoC, built on SKY130 a
 
 The core (OTA, bias and CMFB amplifier) is drawn by `scripts/draw_raife_core.py` and every row of the front end is simulated on its extracted netlist. The input network and the sequencer stay schematic.
 
+The drawing has four regions, each in its own p+ guard ring, around a routing channel of met3 tracks that met4 columns reach from the regions' pads. The input pair (upper left) is a common-centroid array of ten fingers a side with dummies, in an n-well ring on its tail, above the four tail units. The bias generator (upper right) keeps its NMOS replicas on the edge that faces the folding sinks across the channel and its PMOS replicas together in the other half. The OTA load (lower left) holds the sinks in two interdigitated rows, the cascode pairs, and one row of the vcmfb diode with the twelve small top sources, so that the diode and the devices it sets match. The CMFB pair (lower right) is an ABBA row with dummies over its tail.
+
 ![Drawn core](doc/raife_core.png)
 
 The drawn core measures 173.9 x 133.4 um (23 205 um2) and carries 1753 fF of extracted wiring capacitance (`signoff run signoff/raife_core.toml`, Magic extraction, capacitance only). It passes KLayout's and Magic's DRC and matches `spice/raife_core.spice` in LVS with 88 devices. Its own row, the open-loop gain of the core alone at 1 Hz, is 77.3 to 81.0 dB over tt, ss, ff and fhl against the 72 dB that the gain budget needs.

@@ -14,7 +14,7 @@ Besides fhl, which is a CI corner, the ranges allow these crossings:
 | fs | fs | 1.8 V | 27 C | nominal |
 | sf | sf | 1.8 V | 27 C | nominal |
 
-`make crossings` runs each block's shortest benches there: ac, noise, stb, gmin, startup and pd for the input network and the core, wake at cnt = 0 for the whole front end with the sequencer, and the core's own gain bench (`signoff/crossings/raife_crossings.toml` and `raife_core_crossings.toml`).
+`make crossings` runs each block's shortest benches there: ac, noise, stb, gmin, startup and pd for the input network and the core, wake at cnt = 0 for the whole front end with the sequencer, and the core's own gain bench (`signoff/crossings/raife_crossings.toml` and `raife_core_crossings.toml`). The run recorded here also took the wake's 10 fixed mismatch seeds at cnt = 0 to each crossing; `make crossings` now leaves them out (`--samples 0`) to keep it short.
 
 | Figure | Limit | shc | ss_rc_low | ff_rc_high | fs | sf |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,12 @@ Besides fhl, which is a CI corner, the ranges allow these crossings:
 | startup.fast_iref_ua | 1.35 to 1.65 | 1.499 | 1.495 | 1.501 | 1.498 | 1.498 |
 | pd.ipd_analog_na | at most 200 | 0.054 | 0.053 | 0.110 | 0.059 | 0.056 |
 | pd.ipd_logic_na | reported | 0.43 | 0.043 | 2.16 | 0.18 | 0.22 |
-WAKE_CORE_ROWS
+| core_gain.a0_db | at least 72 | 81.4 | 81.0 | 77.6 | 80.3 | 79.1 |
+| wake.wake_us, cnt = 0 | at most 100 | 43.7 | 43.7 | 43.7 | 43.7 | 43.7 |
+| wake.dm_final_mv, cnt = 0 | -10 to 10 | 0.001 | 0.001 | 0.002 | 0.002 | 0.001 |
+| wake.cm_final_mv, cnt = 0 | -10 to 10 | 0.08 | -1.85 | 0.21 | -0.38 | -0.35 |
+| wake.dm_final_mv, 10 seeds | -10 to 10 | -1.1 to 2.3 | -1.2 to 2.3 | -1.1 to 2.3 | -1.2 to 2.3 | -1.1 to 2.3 |
+| wake.cm_final_mv, 10 seeds | -10 to 10 | -4.6 to 7.2 | -6.2 to 4.7 | -4.4 to 7.2 | -4.8 to 6.8 | -4.8 to 6.7 |
 
 Every block works at every crossing and meets every row there. The stretch row `cm_drift` (the estimated drift of the output common mode through the sense stacks over seconds) reads 11.2 mV at ss_rc_low against its 10 mV, from a held current of 0.001 fA, which is below what the solver resolves; it gates nothing.
 
@@ -41,10 +46,27 @@ Three faults were found at the crossings on the way here and mended. The stb op 
 
 `make thd-sweep` drives the THD tone at several amplitudes at ss and fhl (`signoff sim signoff/raife.toml thd --corner ss,fhl --at tone=...`). The tone is given per electrode, so the differential input is four times the listed amplitude peak to peak.
 
-THD_ROWS
+| Tone per electrode | ss: swing | ss: THD | fhl: swing | fhl: THD |
+|---|---|---|---|---|
+| 3.75 mV (the thd bench) | 1.483 Vpp | 0.045 % | 1.469 Vpp | 0.198 % |
+| 4.00 mV | 1.580 Vpp | 0.067 % | 1.561 Vpp | 0.328 % |
+| 4.25 mV | 1.677 Vpp | 0.111 % | 1.648 Vpp | 0.547 % |
+| 4.50 mV | 1.771 Vpp | 0.204 % | 1.728 Vpp | 0.894 % |
+| 4.75 mV | 1.859 Vpp | 0.409 % | 1.799 Vpp | 1.400 % |
+| 5.00 mV | 1.937 Vpp | 0.784 % | 1.860 Vpp | 2.062 % |
+| 5.25 mV | 2.006 Vpp | 1.318 % | | |
+| 5.50 mV | 2.067 Vpp | 1.959 % | | |
+
+THD stays under 1 % up to about 1.95 Vpp at ss, 0 C, 1.62 V and about 1.74 Vpp at fhl, against the 1.4 Vpp of the swing row. The peak output CM error stays under 2.7 mV throughout. The 5.25 and 5.5 mV tones at ss came from a second run (`signoff sim signoff/raife.toml thd --corner ss --at tone=5.25m,5.5m`), before `make thd-sweep` was extended to them. Above 1 % the thd and swing rows of that sweep are missed, as they must be.
 
 ## Wake with 30 mismatch seeds at ss
 
 `make wake-mismatch` runs the wake at cnt = 0 and 15 with 30 fixed seeds at ss (`signoff sim signoff/raife.toml wake --corner ss --at cnt=0,15 --samples 30`).
 
-WAKE_MM_ROWS
+| Figure | cnt = 0 | cnt = 15 | Limit |
+|---|---|---|---|
+| wake.wake_us | 43.701 to 43.703 | 58.701 to 58.703 | at most 100 |
+| wake.dm_final_mv | -2.26 to 2.30 | -2.26 to 2.30 | -10 to 10 |
+| wake.cm_final_mv | -9.05 to 4.74 | -9.07 to 4.73 | -10 to 10 |
+
+Every one of the 60 runs passes. The output common mode has the least margin: seed 17 ends 9.07 mV below vcm, 0.93 mV inside the band. Its static CM error (the mismatch between sinks, tail and top sources, divided by the CMFB's transconductance) is what the reset stores, and the bias-start dip is settled by then.
