@@ -1,10 +1,8 @@
 """Start-up time of the bias generator, from a supply ramp or a bias_en edge to settled branch currents."""
 
-import argparse
-
 import numpy as np
 
-from waveform import MeasureError, crossings, read_wrdata, record_path, report
+from waveform import MeasureError, crossings, read_wrdata, record_main
 
 BAND = 0.1
 SUPPLY_DONE = 0.99
@@ -93,12 +91,5 @@ def measure(path):
     ]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default $SIGNOFF_DIR/startup.dat)")
-    arguments = parser.parse_args()
-    report(lambda: measure(record_path(arguments.data, "startup.dat")))
-
-
 if __name__ == "__main__":
-    main()
+    record_main(__doc__, "startup.dat", measure)

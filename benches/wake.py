@@ -1,10 +1,8 @@
 """Wake-up time of the front end, from enable to settled differential and common-mode output."""
 
-import argparse
-
 import numpy as np
 
-from waveform import MeasureError, crossings, read_wrdata, record_path, report
+from waveform import MeasureError, crossings, read_wrdata, record_main
 
 BAND = 10e-3
 MIN_RECORD = 200e-6
@@ -68,12 +66,5 @@ def measure(path):
     ]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default $SIGNOFF_DIR/wake.dat)")
-    arguments = parser.parse_args()
-    report(lambda: measure(record_path(arguments.data, "wake.dat")))
-
-
 if __name__ == "__main__":
-    main()
+    record_main(__doc__, "wake.dat", measure)

@@ -1,5 +1,6 @@
 """Reading of ngspice wrdata records and small helpers shared by the bench scripts."""
 
+import argparse
 import math
 import os
 import re
@@ -131,3 +132,11 @@ def report(measure):
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+
+
+def record_main(description, filename, measure):
+    """Command line of a script that measures one wrdata record, by default $SIGNOFF_DIR/filename."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("data", nargs="?", help=f"wrdata file (default $SIGNOFF_DIR/{filename})")
+    arguments = parser.parse_args()
+    report(lambda: measure(record_path(arguments.data, filename)))

@@ -98,7 +98,8 @@ STACKS = (("rfp", "xp", "outn"), ("rfn", "xn", "outp"),
 def tee_switch(name, inner, outer, off_high, width, reason):
     """Two pfets in series, closed while off_high is low, and an nfet parking the tee node at vcm."""
     tee = f"{name}_t"
-    return [mos(f"{name}_a", PFET_LVT, outer, off_high, tee, "vcm", width, SWITCH_L, reason),
+    return [mos(f"{name}_a", PFET_LVT, outer, off_high, tee, "vcm", width, SWITCH_L,
+                "outer device, what it passes from the output goes to the parked tee node"),
             mos(f"{name}_b", PFET_LVT, tee, off_high, inner, "vcm", width, SWITCH_L, reason),
             mos(f"{name}_c", NFET, tee, off_high, "vcm", "vss", PARK_W, PARK_L,
                 "parks the tee node at vcm while the switch is open")]
