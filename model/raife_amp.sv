@@ -39,7 +39,6 @@ module raife_amp (
     real cm_reset_v    = 0.0;      // CM error while reset holds, after the dip
     real cm_hold_v     = 0.0;      // CM error with cm_rst released, amp_rst still high
     real cm_run_v      = 0.0;      // CM error after release
-    real cm_settle_us  = 1.0;      // CM settling after the cm_rst and amp_rst steps
     real noise_uvrms   = 0.0;      // input-referred, 1 to 500 Hz, from .noise; 0 turns it off
     real step_ns       = 100.0;    // model time step
     integer seed       = 1;
@@ -80,7 +79,8 @@ module raife_amp (
     endfunction
 
     // CM error after bias start: a ramp from the band edge to the extreme, then an
-    // exponential recovery towards cm_reset_v that enters the band at cm_band_us.
+    // exponential recovery towards cm_reset_v that enters the band at cm_band_us. The
+    // same CMFB time constant carries the small steps at the cm_rst and amp_rst releases.
     function automatic real cm_after_bias(input real since_us);
         real ramp;
         if (since_us < cm_delay_us)
@@ -112,7 +112,6 @@ module raife_amp (
         cm_reset_v    = arg("cm_reset_v", cm_reset_v);
         cm_hold_v     = arg("cm_hold_v", cm_hold_v);
         cm_run_v      = arg("cm_run_v", cm_run_v);
-        cm_settle_us  = arg("cm_settle_us", cm_settle_us);
         noise_uvrms   = arg("noise_uvrms", noise_uvrms);
         step_ns       = arg("step_ns", step_ns);
         if ($value$plusargs("seed=%d", seed_arg)) seed = seed_arg;
@@ -184,7 +183,7 @@ module raife_amp (
         dt = step_ns * 1e-9;
         k_hp = 1.0 - $exp(-2.0 * PI * hp_hz * dt);
         k_lp = 1.0 - $exp(-2.0 * PI * lp_hz * dt);
-        k_cm = 1.0 - $exp(-dt / (cm_settle_us * 1e-6));
+        k_cm = 1.0 - $exp(-dt / (tau_cm * 1e-6));
         slew_step = slew_v_per_us * 1e6 * dt;
 
         noise_v = noise_sigma > 0.0 ? noise_sigma * gaussian() : 0.0;

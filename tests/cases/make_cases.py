@@ -1,4 +1,4 @@
-"""Writes the wake, THD and start-up test records in tests/cases (or in the folder given as argument)."""
+"""Writes the wake, THD, start-up and model block test records in tests/cases (or in the folder given as argument)."""
 
 import sys
 from pathlib import Path
@@ -232,6 +232,67 @@ def startup_cases():
     return cases
 
 
+# model block transients
+
+MODEL_NAMES = ["time", "v(bias_en)", "v(cm_rst)", "v(amp_rst)", "v(outp)", "v(outn)", "v(vcm)",
+               "v(elp)", "v(eln)"]
+MODEL_STOP = 160e-6
+
+
+def edge(at, before, after, width=10e-9):
+    return [(0, before), (at - width / 2, before), (at + width / 2, after)]
+
+
+def model_tran(common, differential, input_steps=True, seed=11):
+    """bias_en at 5 us, cm_rst falls at 38 us, amp_rst at 46 us, input steps at 80 and 120 us."""
+    bias_en = edge(5e-6, 0.0, 1.8)
+    cm_rst = edge(38e-6, 1.8, 0.0)
+    amp_rst = edge(46e-6, 1.8, 0.0)
+    if input_steps:
+        vin = edge(80e-6, 0.3, 0.325) + edge(120e-6, 0.325, 0.275)[1:]
+    else:
+        vin = [(0, 0.3)]
+    time = grid(MODEL_STOP, 2e-6, corners(bias_en, cm_rst, amp_rst, vin, common, differential), seed)
+    vcm = pwl(time, [(0, 0.0), (2e-6, 0.85)])
+    outp, outn = outputs(pwl(time, differential), pwl(time, common), vcm)
+    elp = vcm + 0.5 * pwl(time, vin)
+    eln = vcm - 0.5 * pwl(time, vin)
+    return rows(MODEL_NAMES, [time, pwl(time, bias_en), pwl(time, cm_rst), pwl(time, amp_rst),
+                              outp, outn, vcm, elp, eln])
+
+
+def cm_dip(peak, settled=-0.3e-3, tau=3e-6):
+    """Flat to 6 us, a ramp to peak at 9 us, then a recovery of constant tau, sampled finely."""
+    recovery = [(t, settled + (peak - settled) * np.exp(-(t - 9e-6) / tau))
+                for t in np.arange(9e-6, min(9e-6 + 12 * tau, 37.5e-6), 0.25e-6)]
+    at_release = settled + (peak - settled) * np.exp(-29e-6 / tau)
+    return [(0, 0.0), (6e-6, 0.0)] + recovery + [(38e-6, at_release), (38.5e-6, -0.25e-3),
+                                                  (46e-6, -0.25e-3), (46.5e-6, -0.2e-3)]
+
+
+def output_steps(rise, fall, high=1.3, low=-1.25):
+    """0.5 mV in reset, 0.2 mV after release, then ramps at rise and fall V/us to high and low."""
+    start = 0.2e-3
+    return [(0, 0.5e-3), (46e-6, 0.5e-3), (46.5e-6, start), (80e-6, start),
+            (80e-6 + (high - start) / rise * 1e-6, high), (120e-6, high),
+            (120e-6 + (high - low) / fall * 1e-6, low)]
+
+
+def model_cases():
+    good = model_tran(cm_dip(-0.6), output_steps(1.0, 0.8))
+    return {
+        "model_tran_fall_slower.dat": good,
+        "model_tran_rise_slower.dat": model_tran(cm_dip(-0.6), output_steps(0.8, 1.0)),
+        "model_tran_positive_dip.dat": model_tran(cm_dip(0.6, settled=0.3e-3), output_steps(1.0, 0.8)),
+        "model_tran_shallow_dip.dat": model_tran(cm_dip(-5e-3, settled=0.0), output_steps(1.0, 0.8)),
+        "model_tran_slow_recovery.dat": model_tran(cm_dip(-0.6, tau=12e-6), output_steps(1.0, 0.8)),
+        "model_tran_no_limit.dat": model_tran(cm_dip(-0.6), output_steps(0.02, 0.8, high=2.0)),
+        "model_tran_no_step.dat": model_tran(cm_dip(-0.6), output_steps(1.0, 0.8), input_steps=False),
+        "model_tran_missing_column.dat": drop_column(good, "v(elp)"),
+        "model_tran_garbled.dat": replace_field(good, 40, 4, "0.8.5"),
+    }
+
+
 # faults on a good record
 
 def drop_column(lines, name):
@@ -253,7 +314,7 @@ def replace_field(lines, row, column, text):
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     folder.mkdir(parents=True, exist_ok=True)
-    for name, lines in {**wake_cases(), **thd_cases(), **startup_cases()}.items():
+    for name, lines in {**wake_cases(), **thd_cases(), **startup_cases(), **model_cases()}.items():
         (folder / name).write_text("\n".join([BANNER] + lines) + "\n")
 
 
