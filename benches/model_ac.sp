@@ -54,11 +54,17 @@ echo "gain_db = $&gain_db"
 echo "gain_phase_deg = $&gain_phase_deg"
 echo "hp_hz = $&hp_hz"
 echo "lp_hz = $&lp_hz"
+set wr_singlescale
+set wr_vecnames
+let gain_curve_db = gdb
+wrdata model_gain.dat gain_curve_db
 
 noise v(outp, outn) vsp dec 20 1 500 1
 setplot noise2
 let vn_uvrms = 1e6 * inoise_total
 echo "vn_uvrms = $&vn_uvrms"
+setplot noise1
+wrdata model_noise.dat inoise_spectrum
 .endc
 
 .end
