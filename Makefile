@@ -10,7 +10,7 @@ HD_SPICE   := $(HD_CELLS)/spice/sky130_fd_sc_hd.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout plot input demo test unit signoff crossings thd-sweep wake-mismatch clean
+.PHONY: all seq seq-bench layout plot input demo test unit signoff crossings thd-sweep wake-mismatch clean
 all: seq layout
 
 seq: build/raife_seq.spice
@@ -21,6 +21,10 @@ build/raife_seq.spice: rtl/raife_seq.sv scripts/raife_seq.ys scripts/seq_netlist
 	ln -sf $(HD_LIBERTY) build/
 	$(YOSYS) -q -l build/raife_seq.yosys.log -s scripts/raife_seq.ys
 	$(PYTHON) scripts/seq_netlist.py --cells $(HD_SPICE) build/raife_seq.json $@
+
+# Sequencer bench around the model and reset test, in Icarus
+seq-bench: seq
+	$(PYTHON) benches/seq.py
 
 # Drawn core
 layout: build/raife_core.gds
@@ -57,7 +61,7 @@ wake-mismatch: seq layout
 	$(SIGNOFF) sim signoff/raife.toml wake --corner ss --at cnt=0,15 --samples 30 --out build/wake_mismatch
 
 # Measurement scripts and generated files
-unit: layout
+unit: seq layout
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole

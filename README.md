@@ -59,7 +59,7 @@ The wide-swing bias leaves the folding sinks 128 mV above V_DS,sat at ss, 0 C, 1
 
 Over 10 fixed mismatch seeds at tt the wake ends with the differential output within 2.3 mV and the output common mode within 6.7 mV of vcm, at cnt = 0 and 15 (extracted, rows `wake_seeds_dm` and `wake_seeds_cm`). Runs outside CI (the crossings of the supply and temperature ranges, THD against swing, and 30 wake seeds at ss) are recorded in [doc/crossings.md](doc/crossings.md).
 
-The rows of the model, the sequencer's own bench and reset test and its OpenROAD flow are not built yet. They and every other open item are listed in `signoff/pending` with their reasons, and CI prints that list.
+The sequencer's OpenROAD flow is not built yet. They and every other open item are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Running it
 
@@ -70,6 +70,7 @@ The rows of the model, the sequencer's own bench and reset test and its OpenROAD
 | `make crossings` | The short benches at the crossings of the ranges, outside CI | about 15 min on 8 cores |
 | `make thd-sweep` | THD against output swing at ss and fhl | about 10 min on 8 cores |
 | `make wake-mismatch` | Wake at cnt = 0 and 15 with 30 fixed seeds at ss | about 30 min on 8 cores |
+| `make seq-bench` | Synthesises the sequencer, then runs its bench around the model and its reset test on the RTL and on the netlist, printing `failures` and `unknowns` | seconds |
 | `make plot` | Redraws `doc/raife_core.png` from the drawn core | seconds |
 
 `.ci/run` installs the Python packages, checks the tools, and runs `make test` with an empty HOME.
@@ -83,6 +84,7 @@ The rows of the model, the sequencer's own bench and reset test and its OpenROAD
 | KLayout's Python module | The drawing script and its picture |
 | Magic and Netgen | DRC, extraction and LVS of the drawn core, through `signoff` |
 | Yosys with read_slang | Synthesis of the sequencer to sky130_fd_sc_hd cells |
+| Icarus Verilog 13 | The real-number model, the sequencer bench and the reset test |
 | sky130A under `$PDK_ROOT` | Device models, standard cells and rule decks |
 | Python 3 with NumPy and pytest | Measurement scripts, netlist generators and their tests |
 
@@ -93,7 +95,8 @@ The rows of the model, the sequencer's own bench and reset test and its OpenROAD
 | `spice/` | One block a file: `raife_ota`, `raife_bias`, `raife_cmfb`, `raife_core`, `raife_input` (typed out by `scripts/gen_raife_input.py`), and the top level `raife_afe` |
 | `scripts/draw_raife_core.py` | Draws the core into `build/raife_core.gds` (`make layout`); `scripts/plot_raife_core.py` writes its picture |
 | `rtl/raife_seq.sv` | Wake sequencer. `make seq` synthesises it and writes `build/raife_seq.spice` |
-| `benches/` | One ngspice deck a bench, the shared sources in `fixture.spice`, and the wake, THD and start-up measurement scripts |
+| `benches/` | One ngspice deck a bench, the shared sources in `fixture.spice`, the wake, THD and start-up measurement scripts, and `seq.py`, which runs the sequencer's testbenches |
+| `tb/` | The sequencer's testbench around the model and its reset test |
 | `signoff/` | `raife.toml` (the front end), its locked `raife.limits.toml`, `raife_core.toml` (the drawn core), `pending`, and the configurations of the runs outside CI in `crossings/` |
 | `tests/` | Tests of the measurement scripts, generators and drawing, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The design review table, the record of the runs outside CI, and short notes on each design failure met so far |
@@ -108,3 +111,16 @@ With en low the sequencer holds bias_en low and amp_rst and cm_rst high. The pow
 | amp_rst falls, ready rises | 41 + cnt | 43.7 us | 58.7 us |
 
 At 1 MHz the outputs are already inside their 10 mV bands when amp_rst falls, at every corner and in every mismatch seed of the CI run.
+
+### Sequencer bench and reset test
+
+The logic is checked in Icarus by `benches/seq.py` (bench `seq`, or `make seq-bench`), which prints two figures. Both are 0 on the sources of this commit.
+
+| Figure | Testbench | What is counted |
+|---|---|---|
+| `failures` | `tb/raife_seq_tb.sv`, the RTL sequencer inside the real-number model of the front end | Failed checks of the wake contract |
+| `unknowns` | `tb/raife_seq_reset_tb.sv`, once on the RTL and once on the synthesised netlist | Samples with an output at x or z, from the moment rst_n is asserted |
+
+The model bench runs a 1 MHz clock on the grid of the transistor wake runs, with elp at 1.0 V, eln at 0.7 V and vcm at 0.85 V, and wakes the front end at every count. Each edge of bias_en, cm_rst, amp_rst and ready must fall on the clock edge given above, counted from the moment en and rst_n are both high, so at cnt = 0 ready rises at the 44th edge, 43.7 us after en. The outputs must be within 10 mV of each other and of vcm when ready rises and for the 400 us after it. The bench also drops en, pulses rst_n and changes cnt in the middle of a count, releases rst_n with en already high, and stops the clock before power-down, which must then be reached and held without a clock edge. When en or rst_n falls, the four outputs must take their power-down levels at once, and outp and outn must sit at vcm one model step later. If the bench stops early or runs past 30 ms of simulated time, the script prints no figure and fails.
+
+The reset test starts with every input unknown, asserts rst_n and then applies 4000 random changes of en, rst_n and cnt from a fixed seed. It samples the outputs 2 ns after every clock edge and input change, because the cells' functional models give each flop a unit delay of 1 ns, and at every output change.
