@@ -92,8 +92,9 @@ First review
      - moderate
      - ``wake_us`` is measured from the en edge to the last entry into both bands, never
        before amp_rst falls, and no figure is printed if amp_rst never falls (see C3).
-     - ``benches/wake.py`` and its tests. The planted sequencer fault that holds amp_rst high
-       is not built yet and is listed as pending (``fault_logic``).
+     - ``benches/wake.py`` and its tests. The planted sequencer fault ``cm_release_late``
+       (tests/faults/cm_release_late.patch) releases cm_rst one cycle late and fails the
+       sequencer bench row ``seq_failures``.
 
 Second review
 -------------
