@@ -36,7 +36,7 @@ def count(output, name, what):
     """The count that a run prints as its last line, 'name = N', exactly once."""
     lines = [line.rstrip() for line in output.splitlines() if line.strip()]
     for line in lines:
-        if line.startswith(("FATAL", "ERROR", "error")):
+        if line.lower().startswith(("fatal", "error")):
             raise MeasureError(f"{what}: {line}")
 
     named = [line for line in lines if (match := FIGURE.fullmatch(line)) and match.group(1) == name]
@@ -57,7 +57,7 @@ def simulate(compiled, plusargs, name, what, log):
     log.write_text(output)
     for line in output.splitlines():
         if not FIGURE.fullmatch(line) or FIGURE.fullmatch(line).group(1) != name:
-            print(line, file=sys.stderr)
+            print(f"{what}: {line}", file=sys.stderr)
     return count(output, name, what)
 
 

@@ -140,7 +140,7 @@ module raife_seq_reset_tb;
         end
 
         #(4.0 * SETTLE_NS);
-        $display("reset test: %0d samples, %0d wakes to ready, %0d rst_n pulses, %0.1f us simulated",
+        $display("%0d samples, %0d wakes to ready, %0d rst_n pulses, %0.1f us simulated",
                  samples, wakes, pulses, $realtime / 1000.0);
         if (wakes < MIN_WAKES) begin
             $display("error: only %0d wakes reached ready, %0d needed", wakes, MIN_WAKES);

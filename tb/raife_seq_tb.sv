@@ -446,7 +446,7 @@ module raife_seq_tb;
         finish_and_drop(150.0);
 
         #10000;
-        $display("bench: %0d wakes, %0d power-downs, %0.1f us simulated", wake_id, sleep_id, $realtime / 1000.0);
+        $display("%0d wakes, %0d power-downs, %0.1f us simulated", wake_id, sleep_id, $realtime / 1000.0);
         $display("failures = %0d", failures);
         $finish(0);
     end

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -56,6 +57,20 @@ def test_clear_needs_a_clock(bench, tmp_path):
     assert outcome.figures["failures"] > 0
     assert outcome.figures["unknowns"] > 0
     assert "1 ps into power-down: bias_en, cm_rst, amp_rst, ready are 01xx, not 0110" in outcome.stderr
+
+
+def test_netlist_flop_without_set(bench, tmp_path):
+    # the amp_rst flop of the netlist loses its asynchronous set, so it is unknown until its first release
+    text, found = re.subn(r"(\.Q\(amp_rst\),\s*\.SET_B\()clear_n\)", r"\g<1>1'b1)", (ROOT / seq.NETLIST).read_text())
+    assert found == 1
+    netlist = tmp_path / "raife_seq.v"
+    netlist.write_text(text)
+    outcome = bench("seq.py", "--netlist", netlist, "--work", tmp_path)
+    assert outcome.figures["failures"] == 0
+    assert outcome.figures["unknowns"] > 0
+    assert "reset test, netlist: unknown: 0.102 us, after an input change: bias_en, cm_rst, amp_rst, ready are 01x0" \
+        in outcome.stderr
+    assert "reset test, RTL: unknown" not in outcome.stderr
 
 
 def test_outputs_leave_band_after_ready(bench, tmp_path):
