@@ -10,7 +10,7 @@ HD_SPICE   := $(HD_CELLS)/spice/sky130_fd_sc_hd.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq seq-bench layout plot input demo test unit signoff crossings thd-sweep wake-mismatch clean
+.PHONY: all seq seq-bench layout plot input demo test unit signoff crossings thd-sweep wake-mismatch ecg clean
 all: seq layout
 
 seq: build/raife_seq.spice
@@ -59,6 +59,14 @@ thd-sweep: seq layout
 
 wake-mismatch: seq layout
 	$(SIGNOFF) sim signoff/raife.toml wake --corner ss --at cnt=0,15 --samples 30 --out build/wake_mismatch
+
+# A 10 s synthetic ECG record through the model, with its figures from the model bench at each corner
+ECG_CORNERS := tt,ss,ff,fhl
+ecg: seq layout
+	$(SIGNOFF) sim signoff/raife.toml model --corner $(ECG_CORNERS) --out build/ecg/model
+	$(PYTHON) tests/cases/ecg_record.py build/ecg/ecg_10s.dat
+	$(PYTHON) scripts/ecg_model.py --runs build/ecg/model/spec/model --corners $(ECG_CORNERS) \
+	  --record build/ecg/ecg_10s.dat --out build/ecg | tee build/ecg/summary.md
 
 # Measurement scripts and generated files
 unit: seq layout

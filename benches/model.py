@@ -254,6 +254,12 @@ def measure():
     model_us = wake_time(record)
 
     error_pct = 100 * abs(model_us - transistor_us) / transistor_us
+
+    # the model's figures at this corner, for long records run outside CI
+    with open(os.path.join(folder, "model_figures.txt"), "w", encoding="ascii") as handle:
+        for name, value in figures.items():
+            handle.write(f"{name} = {value:.9g}\n")
+
     return [(name, value) for name, value in figures.items()] + [
         ("transistor_wake_us", transistor_us),
         ("model_wake_us", model_us),
