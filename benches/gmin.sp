@@ -44,7 +44,7 @@ set hp_first = $&hp_hz
 * gmin 100 times lower must move neither v(xp) nor the corner
 option gmin=1e-21
 op
-let xp_shift = abs(v(xp) - $xp_first) / $xp_first
+let xp_shift = abs(v(xp) - $xp_first) / abs($xp_first)
 set xp_shift = $&xp_shift
 ac dec 20 1u 100k
 let gdb2 = db(v(outp) - v(outn))

@@ -35,19 +35,28 @@ let xp_err_mv = 1000 * max(abs(v(xp) - v(vcm)), abs(v(xn) - v(vcm)))
 echo "ctl_err_mv = $&ctl_err_mv"
 echo "xp_err_mv = $&xp_err_mv"
 
-noise v(outp, outn) vsp dec 20 1 500 1
+* 1 Hz steps, because a dec sweep ends on its last point below 500 Hz (446.7 Hz at 20 a decade)
+noise v(outp, outn) vsp lin 500 1 500 1
 setplot noise2
-let vn_uvrms = 1e6 * inoise_total
-echo "vn_uvrms = $&vn_uvrms"
+
+* a device with negative noise can make the integral NaN, and then nothing is printed
+if inoise_total ge 0
+  let vn_uvrms = 1e6 * inoise_total
+  echo "vn_uvrms = $&vn_uvrms"
+end
 
 * pseudo-resistors' share, in quadrature
 * The core's devices are renumbered once it is extracted, so only the input network's are named.
-let pseudo = 0
+* The shares are added in one expression, so that a missing device voids the sum instead of counting as zero.
+set shares = 0
 foreach device m.xin.xrfp_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_2b.msky130_fd_pr__pfet_01v8 m.xin.xrfp_3a.msky130_fd_pr__pfet_01v8 m.xin.xrfp_3b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_0b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_1b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_2b.msky130_fd_pr__pfet_01v8 m.xin.xrfn_3a.msky130_fd_pr__pfet_01v8 m.xin.xrfn_3b.msky130_fd_pr__pfet_01v8
-  let pseudo = pseudo + inoise_total.$device^2
+  set shares = "$shares + inoise_total.$device^2"
 end
-let vn_pseudo_uvrms = 1e6 * sqrt(pseudo)
-echo "vn_pseudo_uvrms = $&vn_pseudo_uvrms"
+let pseudo = $shares
+if pseudo ge 0
+  let vn_pseudo_uvrms = 1e6 * sqrt(pseudo)
+  echo "vn_pseudo_uvrms = $&vn_pseudo_uvrms"
+end
 .endc
 
 .end

@@ -59,7 +59,10 @@ meas ac ugf_dm_hz when mag_dm=0 fall=1
 meas ac phase_dm_deg find phase_dm at=ugf_dm_hz
 let pm_dm_deg = 180 + phase_dm_deg
 echo "ugf_dm_hz = $&ugf_dm_hz"
-echo "pm_dm_deg = $&pm_dm_deg"
+* A loop whose phase starts near 180 degrees has positive feedback, so no margin is printed for it.
+if abs(phase_dm[0]) lt 90
+  echo "pm_dm_deg = $&pm_dm_deg"
+end
 
 * common-mode loop
 alter vinjp acmag=0
@@ -73,7 +76,9 @@ meas ac ugf_cm_hz when mag_cm=0 fall=1
 meas ac phase_cm_deg find phase_cm at=ugf_cm_hz
 let pm_cm_deg = 180 + phase_cm_deg
 echo "ugf_cm_hz = $&ugf_cm_hz"
-echo "pm_cm_deg = $&pm_cm_deg"
+if abs(phase_cm[0]) lt 90
+  echo "pm_cm_deg = $&pm_cm_deg"
+end
 .endc
 
 .end
