@@ -66,7 +66,7 @@ The rows of the model, the sequencer's own bench and reset test and its OpenROAD
 | Command | What it does | Time |
 |---|---|---|
 | `make demo` | Builds the sequencer netlist and the drawn core, then wakes the whole front end at tt (cnt = 0) and amplifies a 2 mV, 200 Hz tone, printing `wake_us` and `gain_db` | about 8 min |
-| `make test` | Runs the tests of the measurement scripts, the generated files and the drawing, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 22 min on 8 cores (156 CPU minutes) |
+| `make test` | Runs the tests of the measurement scripts, the decks' own measures, the generated files and the drawing, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 22 min on 8 cores (156 CPU minutes) |
 | `make crossings` | The short benches at the crossings of the ranges, outside CI | about 15 min on 8 cores |
 | `make thd-sweep` | THD against output swing at ss and fhl | about 10 min on 8 cores |
 | `make wake-mismatch` | Wake at cnt = 0 and 15 with 30 fixed seeds at ss | about 30 min on 8 cores |
@@ -93,9 +93,9 @@ The rows of the model, the sequencer's own bench and reset test and its OpenROAD
 | `spice/` | One block a file: `raife_ota`, `raife_bias`, `raife_cmfb`, `raife_core`, `raife_input` (typed out by `scripts/gen_raife_input.py`), and the top level `raife_afe` |
 | `scripts/draw_raife_core.py` | Draws the core into `build/raife_core.gds` (`make layout`); `scripts/plot_raife_core.py` writes its picture |
 | `rtl/raife_seq.sv` | Wake sequencer. `make seq` synthesises it and writes `build/raife_seq.spice` |
-| `benches/` | One ngspice deck a bench, the shared sources in `fixture.spice`, and the wake, THD and start-up measurement scripts |
+| `benches/` | One ngspice deck a bench, the shared sources in `fixture.spice`, the ac bench's V_DS,sat probes in `ac_probes.spice`, and the wake, THD and start-up measurement scripts |
 | `signoff/` | `raife.toml` (the front end), its locked `raife.limits.toml`, `raife_core.toml` (the drawn core), `pending`, and the configurations of the runs outside CI in `crossings/` |
-| `tests/` | Tests of the measurement scripts, generators and drawing, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | Tests of the measurement scripts, generators and drawing, tests that run each deck's `.control` section on a small stand-in circuit with a known answer, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The design review table, the record of the runs outside CI, and short notes on each design failure met so far |
 
 ## Wake sequence
