@@ -59,7 +59,8 @@ set wr_vecnames
 let gain_curve_db = gdb
 wrdata model_gain.dat gain_curve_db
 
-noise v(outp, outn) vsp dec 20 1 500 1
+* 1 Hz steps, because a dec sweep ends on its last point below 500 Hz
+noise v(outp, outn) vsp lin 500 1 500 1
 setplot noise2
 let vn_uvrms = 1e6 * inoise_total
 echo "vn_uvrms = $&vn_uvrms"
