@@ -66,7 +66,8 @@ ecg: seq layout
 	$(SIGNOFF) sim signoff/raife.toml model --corner $(ECG_CORNERS) --out build/ecg/model
 	$(PYTHON) tests/cases/ecg_record.py build/ecg/ecg_10s.dat
 	$(PYTHON) scripts/ecg_model.py --runs build/ecg/model/spec/model --corners $(ECG_CORNERS) \
-	  --record build/ecg/ecg_10s.dat --out build/ecg | tee build/ecg/summary.md
+	  --record build/ecg/ecg_10s.dat --out build/ecg > build/ecg/summary.md
+	cat build/ecg/summary.md
 
 # Measurement scripts and generated files
 unit: seq layout

@@ -92,32 +92,46 @@ def wake(runs, out, corner="tt"):
         outp, outn, vcm = record.column("v(outp)"), record.column("v(outn)"), record.column("v(vcm)")
         top.plot(time, 1e3 * (0.5 * (outp + outn) - vcm), style, label=name)
         bottom.plot(time, 1e3 * (outp - outn), style, label=name)
-    time = 1e6 * transistors.time
+    reset = transistors.column("v(amp_rst)")
+    release = 1e6 * transistors.time[np.nonzero((reset[:-1] > 0.5 * reset.max()) & (reset[1:] <= 0.5 * reset.max()))[0][-1]]
     for axis in (top, bottom):
-        axis.plot(time, 5 * transistors.column("v(amp_rst)") - 20, "g-", lw=0.8, label="amp_rst (scaled)")
+        axis.axvline(10.3, color="g", lw=0.8)
+        axis.axvline(release, color="g", lw=0.8)
         axis.axhspan(-10, 10, color="grey", alpha=0.15)
         axis.grid(True, alpha=0.3)
+    top.text(11, -700, "en", color="g", fontsize=8)
+    top.text(release + 1, -700, "amp_rst falls", color="g", fontsize=8)
     top.set_ylim(-800, 100)
     top.set_ylabel("Output CM error (mV)")
     bottom.set_ylim(-30, 30)
     bottom.set_ylabel("Differential output (mV)")
-    bottom.set_xlabel("Time (us), en rises at 10.3 us")
+    bottom.set_xlabel("Time (us)")
     bottom.set_xlim(0, 120)
     top.legend(fontsize=8, loc="lower right")
     top.set_title(f"Wake at {corner}, cnt = 0 (make ecg, model bench; extracted core and model)", fontsize=9)
     save(figure, os.path.join(out, "wake.png"))
 
 
-def ecg(folder, out, corner="tt"):
+def ecg(folder, out, corner="tt", band=150.0):
     record = read_wrdata(os.path.join(folder, corner, "ecg_out.dat"))
     time = record.time
     source = record.column("elp") - record.column("eln")
     output = record.column("v(outp)") - record.column("v(outn)")
+    ready = record.column("ready")
+    step = time[1] - time[0]
+
+    # the output carries the amplifier's noise up to its pole, so for the trace it passes a
+    # 150 Hz brick-wall filter, as the ADC's decimation would
+    spectrum = np.fft.rfft(output)
+    frequency = np.fft.rfftfreq(len(output), step)
+    filtered = np.fft.irfft(np.where(frequency <= band, spectrum, 0), len(output))
+    released = source[np.nonzero(ready == 1)[0][0]]
+
     figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
     shown = time >= 1.0
-    left.plot(time[shown], 1e3 * (source[shown] - 0.3) * 100, color="grey", lw=0.8,
-              label="(input - 300 mV) x 100")
-    left.plot(time[shown], 1e3 * output[shown], "k-", lw=0.8, label="output")
+    left.plot(time[shown], 1e3 * 100 * (source[shown] - released), color="grey", lw=0.8,
+              label="(input - input at release) x 100")
+    left.plot(time[shown], 1e3 * filtered[shown], "k-", lw=0.8, label=f"output, {band:.0f} Hz filter")
     left.set_xlabel("Time (s)")
     left.set_ylabel("Differential (mV)")
     left.set_xlim(1, 5)
@@ -125,14 +139,13 @@ def ecg(folder, out, corner="tt"):
     left.grid(True, alpha=0.3)
 
     settled = output[shown] - output[shown].mean()
-    steps = np.diff(time[shown])
-    frequency = np.fft.rfftfreq(len(settled), steps[0])
+    frequency = np.fft.rfftfreq(len(settled), step)
     window = np.hanning(len(settled))
-    spectrum = np.abs(np.fft.rfft(settled * window)) * 2 / window.sum()
-    right.semilogy(frequency, 1e3 * spectrum, "k-", lw=0.6)
+    amplitude = np.abs(np.fft.rfft(settled * window)) * 2 / window.sum()
+    right.semilogy(frequency, 1e3 * amplitude, "k-", lw=0.6)
     right.set_xlim(0, 120)
     right.set_xlabel("Frequency (Hz)")
-    right.set_ylabel("Output amplitude (mV)")
+    right.set_ylabel("Output amplitude, unfiltered (mV)")
     right.grid(True, which="both", alpha=0.3)
     figure.suptitle(f"Synthetic ECG through the model at {corner} (make ecg)", fontsize=9)
     save(figure, os.path.join(out, "ecg.png"))
