@@ -260,11 +260,13 @@ def measure():
         for name, value in figures.items():
             handle.write(f"{name} = {value:.9g}\n")
 
-    return [(name, value) for name, value in figures.items()] + [
-        ("transistor_wake_us", transistor_us),
-        ("model_wake_us", model_us),
-        ("wake_error_pct", error_pct),
-    ]
+    comparison = [("transistor_wake_us", transistor_us), ("model_wake_us", model_us),
+                  ("wake_error_pct", error_pct)]
+    with open(os.path.join(folder, "model_wake.txt"), "w", encoding="ascii") as handle:
+        for name, value in comparison:
+            handle.write(f"{name} = {value:.9g}\n")
+
+    return list(figures.items()) + comparison
 
 
 if __name__ == "__main__":

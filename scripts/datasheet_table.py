@@ -14,7 +14,7 @@ CORNERS = ["tt", "ss", "ff", "fhl"]
 BEGIN = "<!-- rows: begin -->"
 END = "<!-- rows: end -->"
 
-# rows whose figure the model also gives, and the model's name for it
+# rows whose figure the model also gives, and the model's name for it (and the wake at cnt = 0)
 MODEL = {"gain": "gain_db", "function": "gain_db", "function_tt": "gain_db", "hp_corner": "hp_hz",
          "noise": "noise_uvrms", "noise_stretch": "noise_uvrms"}
 
@@ -54,17 +54,18 @@ def values(folder):
 
 
 def model_figures(folder, corner):
-    path = os.path.join(folder, corner, "model_figures.txt")
     figures = {}
-    try:
-        with open(path, encoding="ascii") as handle:
-            for line in handle:
-                name, value = line.split(" = ")
-                figures[name] = float(value)
-    except OSError as error:
-        raise TableError(f"{path}: cannot read ({error})") from None
-    except ValueError:
-        raise TableError(f"{path}: not a figure file") from None
+    for name in ("model_figures.txt", "model_wake.txt"):
+        path = os.path.join(folder, corner, name)
+        try:
+            with open(path, encoding="ascii") as handle:
+                for line in handle:
+                    figure, value = line.split(" = ")
+                    figures[figure] = float(value)
+        except OSError as error:
+            raise TableError(f"{path}: cannot read ({error})") from None
+        except ValueError:
+            raise TableError(f"{path}: not a figure file") from None
     return figures
 
 
@@ -119,8 +120,9 @@ def table(rows, extracted, schematic, models):
                 cell = ext if ext is not None else ""
                 if sch is not None:
                     cell += f" ({sch})"
-                if name in MODEL and corner in models and cell:
-                    cell += f" [{number(models[corner][MODEL[name]])}]"
+                figure = MODEL.get(name) or (rest == "cnt=0.0" and name == "wake" and "model_wake_us")
+                if figure and corner in models and cell:
+                    cell += f" [{number(models[corner][figure])}]"
                 cells.append(cell.strip())
             label = name + (f", {rest.replace('=', ' = ').replace('.0', '')}" if rest else "")
             samples = f", {row['samples']} seeds" if "samples" in row else ""
