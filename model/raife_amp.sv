@@ -21,24 +21,25 @@ module raife_amp (
     output real  outn
 );
 
-    // Figures of the circuit, overridden by plusargs of the same name
+    // Figures of the circuit, overridden by plusargs of the same name. The defaults are the
+    // model bench's figures at tt on the extracted core, rounded.
     real gain_db       = 39.9;     // mid-band gain at 100 Hz
-    real gain_sign     = -1.0;     // -1 where outp - outn is inverted against elp - eln
+    real gain_sign     = 1.0;      // -1 where outp - outn is inverted against elp - eln
     real hp_hz         = 1.6e-3;   // high-pass corner, pseudo-resistors against Cf
-    real lp_hz         = 2.0e3;    // closed-loop low-pass pole
-    real slew_v_per_us = 0.5;      // differential output slew rate
-    real sat_pos_v     = 1.5;      // differential output limits
-    real sat_neg_v     = -1.5;
+    real lp_hz         = 76.0e3;   // closed-loop low-pass pole
+    real slew_v_per_us = 1.0;      // differential output slew rate
+    real sat_pos_v     = 1.36;     // differential output limits
+    real sat_neg_v     = -1.36;
     real dm_reset_v    = 0.0;      // differential output while reset holds (stored offset)
-    real dm_step_v     = 0.0;      // differential step at amp_rst release, kept on Cf
+    real dm_step_v     = -77e-6;   // differential step at amp_rst release, kept on Cf
     real dm_run_v      = 0.0;      // differential output in the run op, reached over 1 / hp_hz
-    real cm_delay_us   = 1.0;      // bias_en to the start of the CM dip
-    real cm_peak_us    = 4.0;      // bias_en to the CM extreme
-    real cm_peak_v     = -0.5;     // CM error at the extreme
+    real cm_delay_us   = 1.5;      // bias_en to the start of the CM dip
+    real cm_peak_us    = 4.1;      // bias_en to the CM extreme
+    real cm_peak_v     = -0.67;    // CM error at the extreme
     real cm_band_us    = 16.0;     // bias_en to the CM error within 10 mV for good
-    real cm_reset_v    = 0.0;      // CM error while reset holds, after the dip
-    real cm_hold_v     = 0.0;      // CM error with cm_rst released, amp_rst still high
-    real cm_run_v      = 0.0;      // CM error after release
+    real cm_reset_v    = -0.3e-3;  // CM error while reset holds, after the dip
+    real cm_hold_v     = -0.3e-3;  // CM error with cm_rst released, amp_rst still high
+    real cm_run_v      = -0.3e-3;  // CM error after release
     real noise_uvrms   = 0.0;      // input-referred, 1 to 500 Hz, from .noise; 0 turns it off
     real step_ns       = 100.0;    // model time step
     integer seed       = 1;

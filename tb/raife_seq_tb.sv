@@ -17,7 +17,7 @@ module raife_seq_tb;
     localparam real VCM_TOL_V   = 1e-6;
     localparam real LIMIT_US    = 30000.0;
 
-    // Band hold after ready, five time constants of the 2 kHz closed-loop pole
+    // Band hold after ready, long against the closed-loop pole and the CM loop
     localparam real HOLD_NS     = 400000.0;
     localparam int  HOLD_EDGES  = 405;
 

@@ -77,7 +77,7 @@ def test_outputs_leave_band_after_ready(bench, tmp_path):
     # a 20 mV step kept on Cf at release moves the differential output out of the band within the hold
     outcome = bench("seq.py", "--plusarg", "dm_step_v=0.02", "--work", tmp_path)
     assert outcome.figures == {"failures": SWEEP_WAKES + OTHER_READY_WAKES, "unknowns": 0}
-    assert "wake 1 (cnt 0): outputs out of the band in the 400 us after ready, at worst 19.87 mV differential" \
+    assert "wake 1 (cnt 0): outputs out of the band in the 400 us after ready, at worst 20.00 mV differential" \
         in outcome.stderr
 
 
