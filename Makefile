@@ -10,7 +10,7 @@ HD_SPICE   := $(HD_CELLS)/spice/sky130_fd_sc_hd.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout plot input demo test unit signoff crossings thd-sweep wake-mismatch clean
+.PHONY: all seq layout flow plot input demo test unit signoff crossings thd-sweep wake-mismatch clean
 all: seq layout
 
 seq: build/raife_seq.spice
@@ -27,6 +27,10 @@ layout: build/raife_core.gds
 
 build/raife_core.gds: scripts/draw_raife_core.py
 	$(KLAYOUT_PYTHON) scripts/draw_raife_core.py -o $@
+
+# Sequencer placed and routed by the stock OpenROAD flow, in build/flow
+flow:
+	bash scripts/flow_seq.sh
 
 # Picture of the drawn core for the README
 plot: layout
