@@ -8,9 +8,10 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# SoC side. The clock edge of about 5 ns is beyond the 1.5 ns max_transition of every
-# kit cell, and the flow counts it at the first clock buffer.
-set_input_transition 5.0 [get_ports clk]
+# SoC side. The clock pin asks for edges of at most 1.2 ns, inside the 1.5 ns max_transition
+# of every kit cell once the pin's own wire is added. The transistor benches run the
+# sequencer with 5 ns edges as well, beyond the cells' Liberty data.
+set_input_transition 1.2 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n en cnt[*]}]
 
 # No input is synchronous to clk. Each gets the clock at zero delay, so that check_setup
