@@ -277,3 +277,40 @@ Drawn core
      - ``tests/test_layout_fingers.py`` compares every device class's finger size and count
        between the schematic and the extracted core. ``ac`` on the extracted core gives xp
        0.33 mV from vcm at tt.
+
+Benches, model and flow
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - B1
+     - The noise bench integrated from 1 to 446.7 Hz, because a sweep by decades ends on its
+       last point below 500 Hz, so the noise row read 11 % of the band short.
+     - serious
+     - A linear sweep of 1 Hz steps to 500 Hz, in the noise bench and in the model bench's
+       noise run (note on the noise band).
+     - ``tests/test_measures_noise.py`` integrates a stand-in resistor of known noise over the
+       band. ``noise`` at tt moved from 4.96 to 5.03 uVrms.
+   * - B2
+     - Three measures inside the decks printed a figure on bad input: a missing or negative
+       noise share, a loop with its sign reversed (231.9 deg of margin), a negative v(xp) in
+       the gmin shift.
+     - moderate
+     - Each now prints nothing in that case (note on the deck measures). A device outside the
+       named pseudo-resistors with negative noise is still not caught.
+     - ``tests/test_measures_*.py``, one known answer and one bad input a measure. The open
+       case is an expected failure, listed in ``signoff/pending``.
+   * - B3
+     - The flow's constraints gave the clock pin the benches' 5 ns edge, beyond the 1.5 ns
+       max_transition of every kit cell, and the flow counted one max slew violation.
+     - moderate
+     - The clock pin asks for edges of at most 1.2 ns, and the flow is timed there (note on
+       the clock edge). The benches keep 5 ns edges.
+     - ``flow``: 0 violations, worst slack 0.64 ns slow and 0.17 ns fast.
