@@ -10,7 +10,7 @@ HD_SPICE   := $(HD_CELLS)/spice/sky130_fd_sc_hd.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq seq-bench layout flow plot input demo test unit signoff crossings thd-sweep wake-mismatch ecg clean
+.PHONY: all seq seq-bench layout flow plot input demo test unit signoff crossings thd-sweep wake-mismatch ecg datasheet clean
 all: seq layout
 
 seq: build/raife_seq.spice
@@ -72,6 +72,18 @@ ecg: seq layout
 	$(PYTHON) scripts/ecg_model.py --runs build/ecg/model/spec/model --corners $(ECG_CORNERS) \
 	  --record build/ecg/ecg_10s.dat --out build/ecg > build/ecg/summary.md
 	cat build/ecg/summary.md
+
+# Every bench at every corner on the extracted core and on the schematic, then the tables of the
+# datasheet and the README and the datasheet's plots (with make ecg and make thd-sweep run first)
+DATASHEET_BENCHES := ac wake top thd power pd noise stb cmrr gmin startup model icmr
+datasheet: seq layout
+	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --out build/ds_ext
+	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --schematic --out build/ds_sch
+	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec --schematic build/ds_sch/spec \
+	  --model build/ecg/model/spec/model --datasheet doc/datasheet.md
+	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec --schematic build/ds_sch/spec \
+	  --datasheet README.md
+	$(PYTHON) scripts/plot_datasheet.py
 
 # Measurement scripts and generated files
 unit: seq layout
