@@ -78,7 +78,7 @@ ecg: seq layout
 DATASHEET_BENCHES := ac wake top thd power pd noise stb cmrr gmin startup model icmr
 datasheet: seq layout
 	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --out build/ds_ext
-	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --schematic --out build/ds_sch
+	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --schematic --samples 0 --out build/ds_sch
 	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec --schematic build/ds_sch/spec \
 	  --model build/ecg/model/spec/model --datasheet doc/datasheet.md
 	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec --schematic build/ds_sch/spec \
