@@ -209,9 +209,14 @@ def run_model(folder, figures, count, record):
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
 
     # the transistors' transient is noiseless, so the model's noise is off here
-    plusargs = [f"+{name}={value:.9g}" for name, value in figures.items() if name != "noise_uvrms"]
-    plusargs += ["+noise_uvrms=0", "+step_ns=100", f"+cnt={count}", f"+record={record}"]
-    result = subprocess.run(["vvp", "-n", binary] + plusargs, cwd=folder, capture_output=True, text=True)
+    figures = dict(figures, noise_uvrms=0.0)
+    simulate(binary, figures, ["+step_ns=100", f"+cnt={count}", f"+record={record}"], folder)
+
+
+def simulate(binary, figures, plusargs, folder):
+    """Run a compiled model testbench with every figure given, logging to folder/model.log."""
+    arguments = [f"+{name}={value:.9g}" for name, value in figures.items()] + plusargs
+    result = subprocess.run(["vvp", "-n", binary] + arguments, cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "model.log"), "w", encoding="ascii") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower():

@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from waveform import MeasureError, read_wrdata  # noqa: E402
+from model import simulate  # noqa: E402
 
 SOURCES = ["rtl/raife_seq.sv", "model/raife_amp.sv", "model/raife_afe_model.sv", "model/raife_record_tb.sv"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -88,16 +89,9 @@ def run(corner_folder, record, out_folder, binary, seed):
     figures = read_figures(os.path.join(corner_folder, "model_figures.txt"))
     os.makedirs(out_folder, exist_ok=True)
     output = os.path.join(out_folder, "ecg_out.dat")
-    plusargs = [f"+{name}={value:.9g}" for name, value in figures.items()]
-    plusargs += ["+step_ns=10000", f"+seed={seed}", f"+input={os.path.abspath(record)}", f"+record={output}"]
-    result = subprocess.run(["vvp", "-n", binary] + plusargs, capture_output=True, text=True)
-    with open(os.path.join(out_folder, "model.log"), "w", encoding="ascii") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower():
-        raise MeasureError(f"the model failed on {record} (see {out_folder}/model.log)")
-    defaults = [line for line in result.stdout.splitlines() if line.endswith("(default)")]
-    if defaults:
-        raise MeasureError(f"the model ran on a default figure: {defaults[0]}")
+    simulate(os.path.abspath(binary), figures,
+             ["+step_ns=10000", f"+seed={seed}", f"+input={os.path.abspath(record)}", f"+record={output}"],
+             out_folder)
     return summary(output)
 
 

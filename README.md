@@ -71,6 +71,9 @@ The sequencer's OpenROAD flow is not built yet. It and every other open item are
 | `make thd-sweep` | THD against output swing at ss and fhl | about 10 min on 8 cores |
 | `make wake-mismatch` | Wake at cnt = 0 and 15 with 30 fixed seeds at ss | about 30 min on 8 cores |
 | `make seq-bench` | Synthesises the sequencer, then runs its bench around the model and its reset test on the RTL and on the netlist, printing `failures` and `unknowns` | seconds |
+| `make flow` | Places and routes the sequencer with the stock OpenROAD flow and prints its violations and slacks | about 90 s |
+| `make ecg` | Runs the model bench at tt, ss, ff and fhl, then a 10 s synthetic ECG record through the model at each, and prints its table | about 5 min on 8 cores |
+| `make datasheet` | Runs every bench at every corner on the extracted core and on the schematic, rewrites the row tables of the README and the datasheet, and redraws the datasheet's plots from these runs and those of `make ecg` and `make thd-sweep` | about 50 min on 8 cores |
 | `make plot` | Redraws `doc/raife_core.png` from the drawn core | seconds |
 
 `.ci/run` installs the Python packages, checks the tools, and runs `make test` with an empty HOME.
@@ -85,8 +88,10 @@ The sequencer's OpenROAD flow is not built yet. It and every other open item are
 | Magic and Netgen | DRC, extraction and LVS of the drawn core, through `signoff` |
 | Yosys with read_slang | Synthesis of the sequencer to sky130_fd_sc_hd cells |
 | Icarus Verilog 13 | The real-number model, the sequencer bench and the reset test |
+| OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` | Place and route of the sequencer |
 | sky130A under `$PDK_ROOT` | Device models, standard cells and rule decks |
 | Python 3 with NumPy and pytest | Measurement scripts, netlist generators and their tests |
+| Matplotlib | The datasheet's plots, outside CI |
 
 ## Files
 
@@ -125,3 +130,13 @@ The logic is checked in Icarus by `benches/seq.py` (bench `seq`, or `make seq-be
 `tb/raife_seq_tb.sv` runs a 1 MHz clock on the grid of the transistor wake runs, with elp at 1.0 V, eln at 0.7 V and vcm at 0.85 V, and wakes the front end at every count. bias_en must rise on the third rising clock edge after en and rst_n are both high, and cm_rst, amp_rst and ready must follow on the cycles given above, so at cnt = 0 ready rises on the 44th edge, 43.7 us after en. The outputs must be within 10 mV of each other and of vcm when ready rises and for the 400 us after it. The bench also drops en, pulses rst_n and changes cnt in the middle of a count, releases rst_n with en already high, and stops the clock before power-down, which must then be reached and held without a clock edge. When en or rst_n falls, the four outputs must take their power-down levels at once, and outp and outn must sit at vcm one model step later. If the bench stops early or runs past 30 ms of simulated time, the script prints no figure and fails.
 
 The reset test starts with every input unknown, asserts rst_n and then applies 4000 random changes of en, rst_n and cnt from a fixed seed. It samples the outputs 2 ns after every clock edge and input change, because the cells' functional models give each flop a unit delay of 1 ns, and at every output change. The planted fault `cm_release_late` releases cm_rst one cycle late, and the sequencer bench fails it.
+
+The sequencer bench runs the model at its default figures, which are the model bench's figures at tt on the extracted core, rounded.
+
+### Place and route
+
+The sequencer is also placed and routed with the stock OpenROAD flow scripts on sky130hd (`make flow`, bench `flow`, about 90 s on one core). `scripts/flow_seq.sh` runs the flow from synthesis to the finished GDS in `build/flow`, with the settings in `flow/config.mk` and the constraints in `flow/raife_seq.sdc`, and times it at the kit's ss (-40 C, 1.60 V) and ff (100 C, 1.95 V) views with a 5 % derate. The kit has no view above 1.95 V, so the fast corner is 30 mV short of 1.98 V. The script prints the routing, antenna and electrical violations and the worst of setup and hold slack at each corner, which the rows route_violations, slack_slow and slack_fast judge: 0 violations, 0.64 ns at the slow corner and 0.17 ns at the fast one, both on the hold check between the two synchroniser flops. The clock pin asks the SoC for edges of at most 1.2 ns, inside the 1.5 ns of the cells' Liberty data. The transistor benches drive it with 5 ns edges. The flow's own KLayout DRC is not run by the script, and its `make lvs` does not run as installed.
+
+## Real-number model
+
+`model/raife_amp.sv` is a real-number SystemVerilog model of the amplifier, and `model/raife_afe_model.sv` puts it behind the RTL sequencer, so that en, cnt, clk and ready behave as in the transistors. It carries the mid-band gain and its sign, the high-pass corner, the closed-loop pole, the slew limit and output limits, the output common mode's dip and recovery after bias_en and its steps at the cm_rst and amp_rst releases, and an input noise sized from .noise (an estimate, because ngspice's devices are silent in transient). The model bench (`benches/model.py`) takes all of these from block runs of the input network and the core at the corner, on the extracted core, then runs the transistor wake and the model's wake at the same corner and prints `wake_error_pct` (row model_wake, at most 15 %). `make ecg` runs a 10 s synthetic ECG record through the model at each corner. The datasheet has the model's figures, the ECG results and the plots.
