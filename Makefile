@@ -10,7 +10,7 @@ HD_SPICE   := $(HD_CELLS)/spice/sky130_fd_sc_hd.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq seq-bench layout flow plot input demo test unit signoff crossings thd-sweep wake-mismatch ecg datasheet clean
+.PHONY: all seq seq-bench layout flow plot input demo test unit signoff crossings thd-sweep wake-mismatch ecg datasheet power-blocks clean
 all: seq layout
 
 seq: build/raife_seq.spice
@@ -72,6 +72,10 @@ ecg: seq layout
 	$(PYTHON) scripts/ecg_model.py --runs build/ecg/model/spec/model --corners $(ECG_CORNERS) \
 	  --record build/ecg/ecg_10s.dat --out build/ecg > build/ecg/summary.md
 	cat build/ecg/summary.md
+
+# Supply current of each block at tt, on the schematic
+power-blocks: seq layout
+	$(SIGNOFF) sim signoff/datasheet/raife_blocks.toml power_blocks --corner tt --schematic --out build/power_blocks
 
 # Every bench at every corner on the extracted core and on the schematic, then the tables of the
 # datasheet and the README and the datasheet's plots (with make ecg and make thd-sweep run first)
