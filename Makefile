@@ -77,16 +77,18 @@ ecg: seq layout
 power-blocks: seq layout
 	$(SIGNOFF) sim signoff/datasheet/raife_blocks.toml power_blocks --corner tt --schematic --out build/power_blocks
 
-# Every bench at every corner on the extracted core and on the schematic, then the tables of the
-# datasheet and the README and the datasheet's plots (with make ecg and make thd-sweep run first)
+# Every bench at every corner on the extracted core and on the schematic, the seeds at tt, then
+# the tables of the datasheet and the README and the datasheet's plots (with make ecg and
+# make thd-sweep run first)
 DATASHEET_BENCHES := ac wake top thd power pd noise stb cmrr gmin startup model icmr
 datasheet: seq layout
-	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --out build/ds_ext
+	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --samples 0 --out build/ds_ext
+	$(SIGNOFF) sim signoff/raife.toml wake cmrr --corner tt --out build/ds_seeds
 	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --schematic --samples 0 --out build/ds_sch
-	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec --schematic build/ds_sch/spec \
-	  --model build/ecg/model/spec/model --datasheet doc/datasheet.md
-	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec --schematic build/ds_sch/spec \
-	  --datasheet README.md
+	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec build/ds_seeds/spec \
+	  --schematic build/ds_sch/spec --model build/ecg/model/spec/model --datasheet doc/datasheet.md
+	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec build/ds_seeds/spec \
+	  --schematic build/ds_sch/spec --datasheet README.md
 	$(PYTHON) scripts/plot_datasheet.py
 
 # Measurement scripts and generated files

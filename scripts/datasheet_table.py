@@ -41,11 +41,12 @@ def values(folder):
             for record in csv.DictReader(handle):
                 where = record["where"].split()
                 corner, rest = where[0], " ".join(where[1:])
+                sampled = re.search(r"sample \d+", rest) is not None
                 rest = re.sub(r"\s*sample \d+", "", rest)
                 value = float(record["value"])
                 if not math.isfinite(value):
                     raise TableError(f"{path}: {record['row']} at {record['where']} is not finite")
-                table.setdefault((record["row"], corner, rest), []).append(value)
+                table.setdefault((record["row"], corner, rest, sampled), []).append(value)
     except OSError as error:
         raise TableError(f"{path}: cannot read ({error})") from None
     except (KeyError, ValueError, IndexError) as error:
@@ -108,15 +109,17 @@ def table(rows, extracted, schematic, models):
     lines = ["| Row | Figure | Limit | tt | ss | ff | fhl |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
-        keys = sorted({rest for (row_name, _, rest) in extracted if row_name == name} |
-                      {rest for (row_name, _, rest) in schematic if row_name == name})
+        # a row with seeds shows only its seeds, and a row without them only nominal runs
+        sampled = "samples" in row
+        keys = sorted({key[2] for key in list(extracted) + list(schematic)
+                       if key[0] == name and key[3] == sampled})
         if not keys:
             continue
         for rest in keys:
             cells = []
             for corner in CORNERS:
-                ext = span(extracted.get((name, corner, rest), []))
-                sch = span(schematic.get((name, corner, rest), []))
+                ext = span(extracted.get((name, corner, rest, sampled), []))
+                sch = span(schematic.get((name, corner, rest, sampled), []))
                 cell = ext if ext is not None else ""
                 if sch is not None:
                     cell += f" ({sch})"
@@ -132,7 +135,8 @@ def table(rows, extracted, schematic, models):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--extracted", required=True, help="spec folder of a signoff sim run on the extracted core")
+    parser.add_argument("--extracted", required=True, nargs="+",
+                        help="spec folders of signoff sim runs on the extracted core")
     parser.add_argument("--schematic", required=True, help="spec folder of a signoff sim --schematic run")
     parser.add_argument("--model", help="folder of the model bench's runs, one folder per corner")
     parser.add_argument("--config", default="signoff/raife.toml")
@@ -145,7 +149,11 @@ def main():
         models = {}
         if arguments.model:
             models = {corner: model_figures(arguments.model, corner) for corner in CORNERS}
-        lines = table(rows, values(arguments.extracted), values(arguments.schematic), models)
+        extracted = {}
+        for folder in arguments.extracted:
+            for key, found in values(folder).items():
+                extracted.setdefault(key, []).extend(found)
+        lines = table(rows, extracted, values(arguments.schematic), models)
         with open(arguments.datasheet, encoding="utf-8") as handle:
             text = handle.read()
         if text.count(BEGIN) != 1 or text.count(END) != 1:

@@ -27,39 +27,16 @@ The drawn core measures 173.9 x 133.4 um (23 205 um2) and carries 1753 fF of ext
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C) and fhl, the fast and hot end at low supply (ff, 1.62 V, 70 C, low R and C), where switch leakage and output headroom are worst. Extracted figures come from one whole `signoff run signoff/raife.toml` on the sources of this commit, schematic figures from `signoff sim signoff/raife.toml BENCH --schematic` on the same sources. Each cell gives the extracted figure at that corner, with the schematic one in parentheses. Mismatch rows run at tt only.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C) and fhl, the fast and hot end at low supply (ff, 1.62 V, 70 C, low R and C), where switch leakage and output headroom are worst. The figures come from `make datasheet` on the sources of this commit, which runs every bench at every corner with `signoff sim` on the extracted core and again with `--schematic`, and writes this table with `scripts/datasheet_table.py`. Each cell gives the extracted figure at that corner, with the schematic one in parentheses. Rows with seeds run at tt and give the range over every seed, on the extracted core only. The [datasheet](doc/datasheet.md) has the same table with the model's figures beside them, and the pins, operating conditions, input common-mode range, power by block, wake timing and plots.
 
-| Row | Figure | Limit | tt | ss | ff | fhl |
-|---|---|---|---|---|---|---|
-| gain | ac.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.92) | 39.87 (39.88) | 39.87 (39.87) |
-| hp_corner | ac.hp_hz | reported | 1.6e-3 (1.6e-3) | 2.8e-5 (2.8e-5) | 0.19 (0.19) | 0.19 (0.19) |
-| noise | noise.vn_uvrms | at most 6 uVrms (stretch 4) | 4.96 (4.95) | 4.92 (4.90) | 5.06 (5.04) | 5.07 (5.05) |
-| swing | thd.swing_vpp | at least 1.4 Vpp | 1.481 (1.481) | 1.483 (1.483) | 1.473 (1.474) | 1.469 (1.469) |
-| thd | thd.thd_pct | at most 1 % | 0.044 (0.043) | 0.045 (0.044) | 0.106 (0.104) | 0.198 (0.196) |
-| pm_dm | stb.pm_dm_deg | at least 60 deg | 90.2 (90.4) | 90.2 (90.4) | 90.3 (90.6) | 90.3 (90.6) |
-| pm_cm | stb.pm_cm_deg | at least 55 deg | 72.9 (75.2) | 73.3 (75.3) | 72.9 (75.2) | 72.9 (75.1) |
-| cmrr | cmrr.cmrr_db, worst of 30 seeds | at least 55 dB | 69.4 (79.1) | | | |
-| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.7 (43.7) | 43.7 (43.7) | 43.7 (43.7) | 43.7 (43.7) |
-| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.7 (58.7) | 58.7 (58.7) | 58.7 (58.7) | 58.7 (58.7) |
-| power | power.power_uw | at most 50 uW | 35.0 (35.0) | | | |
-| pd_analog | pd.ipd_analog_na | at most 200 nA | 0.056 (0.027) | 0.053 (0.020) | 0.111 (0.074) | 0.109 (0.067) |
-| pd_logic | pd.ipd_logic_na | reported | 0.157 (0.157) | 0.043 (0.043) | 2.17 (2.17) | 1.16 (1.16) |
-| function_tt, function | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.88) | 39.87 (39.87) |
-| fold_margin | ac.fold_margin_mv | at least 50 mV | 102 (102) | 128 (128) | 76 (76) | 76 (76) |
-| tail_margin | ac.tail_margin_mv | at least 50 mV | 385 (385) | 76 (77) | 721 (721) | 361 (361) |
-| thd_cm_error | thd.cm_err_mv | at most 10 mV | 0.18 (0.19) | 1.84 (1.82) | 0.22 (0.20) | 0.94 (0.95) |
-| cmrr_inputs | cmrr.xp_err_mv, worst of 30 seeds | at most 50 mV | 8.0 (9.5) | | | |
-| wake_seeds_dm | wake.dm_final_mv, 10 seeds a count | -10 to 10 mV | -1.2 to 2.3 | | | |
-| wake_seeds_cm | wake.cm_final_mv, 10 seeds a count | -10 to 10 mV | -4.9 to 6.7 | | | |
-| startup | startup.startup_us | at most 20 us | 11.2 (11.0) | 14.4 (14.6) | 10.6 (10.3) | 10.0 (9.7) |
-| startup_iref | startup.fast_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) |
-| gmin_shift | gmin.gmin_shift_pct | at most 1 % | 0.0002 (0.001) | 0.40 (0.41) | 0.0001 (0.001) | 0.002 (0.002) |
+<!-- rows: begin -->
+<!-- rows: end -->
 
 The wide-swing bias leaves the folding sinks 128 mV above V_DS,sat at ss, 0 C, 1.62 V on the extracted core (`fold_margin_mv` from the op of the ac bench), against the 50 mV that the specification asks for.
 
 Over 10 fixed mismatch seeds at tt the wake ends with the differential output within 2.3 mV and the output common mode within 6.7 mV of vcm, at cnt = 0 and 15 (extracted, rows `wake_seeds_dm` and `wake_seeds_cm`). Runs outside CI (the crossings of the supply and temperature ranges, THD against swing, and 30 wake seeds at ss) are recorded in [doc/crossings.md](doc/crossings.md).
 
-The sequencer's OpenROAD flow is not built yet. It and every other open item are listed in `signoff/pending` with their reasons, and CI prints that list.
+Every open item is listed in `signoff/pending` with its reason, and CI prints that list.
 
 ## Running it
 
