@@ -16,6 +16,8 @@ Besides fhl, which is a CI corner, the ranges allow these crossings:
 
 `make crossings` runs each block's shortest benches there: ac, noise, stb, gmin, startup and pd for the input network and the core, wake at cnt = 0 for the whole front end with the sequencer, and the core's own gain bench (`signoff/crossings/raife_crossings.toml` and `raife_core_crossings.toml`). The run recorded here also took the wake's 10 fixed mismatch seeds at cnt = 0 to each crossing; `make crossings` now leaves them out (`--samples 0`) to keep it short.
 
+The noise row was run again once the noise bench integrated up to 500 Hz instead of 446.7 Hz (note on the noise band), with `signoff sim signoff/crossings/raife_crossings.toml noise --corner shc,ss_rc_low,ff_rc_high,fs,sf --samples 0`. The other rows are from the run described above.
+
 | Figure | Limit | shc | ss_rc_low | ff_rc_high | fs | sf |
 |---|---|---|---|---|---|---|
 | ac.gain_db | 39 to 41 dB | 39.92 | 39.91 | 39.88 | 39.91 | 39.89 |
@@ -23,7 +25,7 @@ Besides fhl, which is a CI corner, the ranges allow these crossings:
 | ac.fold_margin_mv | at least 50 | 129 | 128 | 76 | 115 | 90 |
 | ac.tail_margin_mv | at least 50 | 435 | 76 | 721 | 528 | 247 |
 | ac.xp_err_mv | at most 50 | 0.40 | 2.12 | 0.16 | 0.20 | 0.59 |
-| noise.vn_uvrms | at most 6 | 4.89 | 4.95 | 5.02 | 5.03 | 4.92 |
+| noise.vn_uvrms | at most 6 | 4.96 | 5.02 | 5.09 | 5.10 | 4.99 |
 | stb.pm_dm_deg | at least 60 | 90.1 | 90.1 | 90.4 | 90.2 | 90.2 |
 | stb.pm_cm_deg | at least 55 | 73.2 | 72.0 | 74.1 | 73.0 | 72.9 |
 | gmin.gmin_shift_pct | at most 1 | 0.40 | 0.48 | 0.003 | 0.0002 | 0.0003 |
@@ -54,10 +56,10 @@ Three faults were found at the crossings on the way here and mended. The stb op 
 | 4.50 mV | 1.771 Vpp | 0.204 % | 1.728 Vpp | 0.894 % |
 | 4.75 mV | 1.859 Vpp | 0.409 % | 1.799 Vpp | 1.400 % |
 | 5.00 mV | 1.937 Vpp | 0.784 % | 1.860 Vpp | 2.062 % |
-| 5.25 mV | 2.006 Vpp | 1.318 % | | |
-| 5.50 mV | 2.067 Vpp | 1.959 % | | |
+| 5.25 mV | 2.006 Vpp | 1.318 % | 1.912 Vpp | 2.85 % |
+| 5.50 mV | 2.067 Vpp | 1.959 % | 1.957 Vpp | 3.71 % |
 
-THD stays under 1 % up to about 1.95 Vpp at ss, 0 C, 1.62 V and about 1.74 Vpp at fhl, against the 1.4 Vpp of the swing row. The peak output CM error stays under 2.7 mV throughout. The 5.25 and 5.5 mV tones at ss came from a second run (`signoff sim signoff/raife.toml thd --corner ss --at tone=5.25m,5.5m`), before `make thd-sweep` was extended to them. Above 1 % the thd and swing rows of that sweep are missed, as they must be.
+THD stays under 1 % up to about 1.95 Vpp at ss, 0 C, 1.62 V and about 1.74 Vpp at fhl, against the 1.4 Vpp of the swing row. The peak output CM error stays under 2.7 mV up to 1 % of THD and reaches 3.7 mV at fhl with the 5.5 mV tone. The table is from `make thd-sweep` on the sources that add the datasheet, which gave the same figures as the earlier run at every tone that both ran. Above 1 % the thd rows of the sweep are missed, as they must be, and make goes on.
 
 ## Wake with 30 mismatch seeds at ss
 
