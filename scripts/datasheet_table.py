@@ -15,8 +15,7 @@ BEGIN = "<!-- rows: begin -->"
 END = "<!-- rows: end -->"
 
 # rows whose figure the model also gives, and the model's name for it (and the wake at cnt = 0)
-MODEL = {"gain": "gain_db", "function": "gain_db", "function_tt": "gain_db", "hp_corner": "hp_hz",
-         "noise": "noise_uvrms", "noise_stretch": "noise_uvrms"}
+MODEL = {"gain": "gain_db", "hp_corner": "hp_hz", "noise": "noise_uvrms", "noise_stretch": "noise_uvrms"}
 
 
 class TableError(Exception):
@@ -77,7 +76,7 @@ def number(value):
     if magnitude >= 100:
         return f"{value:.1f}"
     if magnitude >= 0.01:
-        return f"{value:.3g}" if magnitude < 10 else f"{value:.2f}"
+        return f"{value:.4g}" if magnitude < 10 else f"{value:.2f}"
     return f"{value:.2g}"
 
 

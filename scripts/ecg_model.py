@@ -88,7 +88,7 @@ def summary(path):
 def run(corner_folder, record, out_folder, binary, seed):
     figures = read_figures(os.path.join(corner_folder, "model_figures.txt"))
     os.makedirs(out_folder, exist_ok=True)
-    output = os.path.join(out_folder, "ecg_out.dat")
+    output = os.path.abspath(os.path.join(out_folder, "ecg_out.dat"))
     simulate(os.path.abspath(binary), figures,
              ["+step_ns=10000", f"+seed={seed}", f"+input={os.path.abspath(record)}", f"+record={output}"],
              out_folder)

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -76,3 +77,23 @@ def test_figure_file(tmp_path):
         ecg_model.read_figures(path)
     with pytest.raises(MeasureError, match="cannot read"):
         ecg_model.read_figures(tmp_path / "missing.txt")
+
+
+def test_run_with_relative_folders(tmp_path, monkeypatch):
+    figures = dict(gain_db=40.0, gain_sign=1.0, hp_hz=0.01, lp_hz=5e3, slew_v_per_us=1.0, sat_pos_v=1.2,
+                   sat_neg_v=-1.2, dm_reset_v=0.0, dm_step_v=0.0, dm_run_v=0.0, cm_delay_us=1.0,
+                   cm_peak_us=4.0, cm_peak_v=-0.5, cm_band_us=16.0, cm_reset_v=0.0, cm_hold_v=0.0,
+                   cm_run_v=0.0, noise_uvrms=0.0)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "runs" / "tt").mkdir(parents=True)
+    (tmp_path / "runs" / "tt" / "model_figures.txt").write_text(
+        "".join(f"{name} = {value}\n" for name, value in figures.items()))
+    time = np.arange(0, 1.5, 1e-3)
+    source = 0.3 + 1e-3 * np.sin(2 * np.pi * 5 * time)
+    (tmp_path / "record.dat").write_text("".join(f"{t:.7e} {0.85 + v / 2:.9e} {0.85 - v / 2:.9e}\n"
+                                                 for t, v in zip(time, source)))
+    binary = tmp_path / "record.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", binary] + [ROOT / source for source in ecg_model.SOURCES],
+                   check=True)
+    result = ecg_model.run("runs/tt", "record.dat", "out/tt", "record.vvp", seed=1)
+    assert result["band_gain_db"] == pytest.approx(40.0, abs=0.1)

@@ -30,6 +30,48 @@ The drawn core measures 173.9 x 133.4 um (23 205 um2) and carries 1753 fF of ext
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C) and fhl, the fast and hot end at low supply (ff, 1.62 V, 70 C, low R and C), where switch leakage and output headroom are worst. The figures come from `make datasheet` on the sources of this commit, which runs every bench at every corner with `signoff sim` on the extracted core and again with `--schematic`, and writes this table with `scripts/datasheet_table.py`. Each cell gives the extracted figure at that corner, with the schematic one in parentheses. Rows with seeds run at tt and give the range over every seed, on the extracted core only. The [datasheet](doc/datasheet.md) has the same table with the model's figures beside them, and the pins, operating conditions, input common-mode range, power by block, wake timing and plots.
 
 <!-- rows: begin -->
+| Row | Figure | Limit | tt | ss | ff | fhl |
+|---|---|---|---|---|---|---|
+| gain | ac.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.92) | 39.87 (39.88) | 39.87 (39.87) |
+| hp_corner | ac.hp_hz | reported | 0.0016 (0.0016) | 2.8e-05 (2.8e-05) | 0.1906 (0.1907) | 0.1906 (0.1906) |
+| noise | noise.vn_uvrms | at most 6 uVrms | 5.033 (5.017) | 4.984 (4.971) | 5.133 (5.114) | 5.138 (5.119) |
+| noise_stretch | noise.vn_uvrms | at most 4 uVrms, stretch | 5.033 (5.017) | 4.984 (4.971) | 5.133 (5.114) | 5.138 (5.119) |
+| swing | thd.swing_vpp | at least 1.4 Vpp | 1.481 (1.481) | 1.483 (1.483) | 1.473 (1.474) | 1.469 (1.469) |
+| thd | thd.thd_pct | at most 1 % | 0.04405 (0.04284) | 0.04499 (0.04387) | 0.1057 (0.1041) | 0.1976 (0.196) |
+| pm_dm | stb.pm_dm_deg | at least 60 deg | 90.20 (90.44) | 90.16 (90.39) | 90.32 (90.58) | 90.35 (90.60) |
+| pm_cm | stb.pm_cm_deg | at least 55 deg | 72.95 (75.19) | 73.27 (75.31) | 72.92 (75.21) | 72.88 (75.09) |
+| cmrr | cmrr.cmrr_db, 30 seeds | at least 55 dB | 69.39 to 103.2 |  |  |  |
+| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) |
+| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) |
+| power | power.power_uw | at most 50 uW | 35.02 (35.02) | 31.37 (31.37) | 38.61 (38.61) | 31.49 (31.49) |
+| pd_analog | pd.ipd_analog_na | at most 200 nA | 0.05612 (0.02658) | 0.05252 (0.02046) | 0.1105 (0.07369) | 0.1092 (0.06706) |
+| pd_logic | pd.ipd_logic_na | reported | 0.1567 (0.1567) | 0.04321 (0.04321) | 2.165 (2.165) | 1.16 (1.16) |
+| function_tt | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.88) | 39.87 (39.87) |
+| function | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.88) | 39.87 (39.87) |
+| model_wake | model.wake_error_pct | at most 15 % | 0.0031 (0.003) | 0.0051 (0.0051) | 0.0024 (0.0024) | 0.0013 (0.0013) |
+| fold_margin | ac.fold_margin_mv | at least 50 mV | 102.5 (102.5) | 128.2 (128.2) | 75.93 (75.93) | 75.66 (75.66) |
+| tail_margin | ac.tail_margin_mv | at least 50 mV | 385.1 (385.1) | 76.03 (76.55) | 721.1 (720.5) | 361.1 (360.6) |
+| op_controls | ac.ctl_err_mv | at most 50 mV | 2.2e-13 (2.2e-13) | 0 (0) | 2.2e-13 (2.2e-13) | 0 (0) |
+| op_inputs | ac.xp_err_mv | at most 50 mV | 0.3302 (0.3302) | 2.119 (2.1) | 0.1613 (0.1587) | 0.2045 (0.2071) |
+| xp_drift | ac.xp_drift_mv | at most 50 mV, stretch | 1.268 (1.268) | 17.18 (14.77) | 0.4613 (0.4579) | 0.6746 (0.6815) |
+| cm_drift | ac.cm_drift_mv | at most 10 mV, stretch | 1.706 (1.613) | 14.58 (11.68) | 0.6284 (0.6215) | 0.8108 (0.8158) |
+| noise_controls | noise.ctl_err_mv | at most 50 mV | 2.2e-13 (2.2e-13) | 0 (0) | 2.2e-13 (2.2e-13) | 0 (0) |
+| noise_inputs | noise.xp_err_mv | at most 50 mV | 0.3302 (0.3302) | 2.119 (2.103) | 0.1613 (0.1587) | 0.2045 (0.2071) |
+| stb_controls | stb.ctl_err_mv | at most 50 mV | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| stb_inputs | stb.xp_err_mv | at most 50 mV | 0.3302 (0.3309) | 2.119 (2.1) | 0.1613 (0.149) | 0.2045 (0.2058) |
+| cmrr_inputs | cmrr.xp_err_mv, 30 seeds | at most 50 mV | 0.7761 to 8.042 |  |  |  |
+| wake_seeds, cnt = 0 | wake.wake_us, 10 seeds | at most 100 us | 43.70 |  |  |  |
+| wake_seeds, cnt = 15 | wake.wake_us, 10 seeds | at most 100 us | 58.70 |  |  |  |
+| wake_seeds_dm, cnt = 0 | wake.dm_final_mv, 10 seeds | -10 to 10 mV | -1.178 to 2.284 |  |  |  |
+| wake_seeds_dm, cnt = 15 | wake.dm_final_mv, 10 seeds | -10 to 10 mV | -1.177 to 2.283 |  |  |  |
+| wake_seeds_cm, cnt = 0 | wake.cm_final_mv, 10 seeds | -10 to 10 mV | -4.861 to 6.749 |  |  |  |
+| wake_seeds_cm, cnt = 15 | wake.cm_final_mv, 10 seeds | -10 to 10 mV | -4.872 to 6.74 |  |  |  |
+| startup | startup.startup_us | at most 20 us | 11.17 (11.00) | 14.43 (14.64) | 10.62 (10.30) | 10.02 (9.72) |
+| startup_iref | startup.fast_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) |
+| startup_iref_slow | startup.slow_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) |
+| gmin_shift | gmin.gmin_shift_pct | at most 1 % | 0.00019 (0.0033) | 0.4043 (0.4088) | 0.004 (0.0039) | 0.0019 (0.001) |
+| thd_cm_error | thd.cm_err_mv | at most 10 mV | 0.1828 (0.1871) | 1.837 (1.819) | 0.2179 (0.1967) | 0.9442 (0.9479) |
+| noise_pseudo | noise.vn_pseudo_uvrms | at most 1 uVrms, stretch | 9.9e-06 (9.9e-06) | 6.3e-07 (2.8e-07) | 0.0011 (0.0011) | 0.0011 (0.0011) |
 <!-- rows: end -->
 
 The wide-swing bias leaves the folding sinks 128 mV above V_DS,sat at ss, 0 C, 1.62 V on the extracted core (`fold_margin_mv` from the op of the ac bench), against the 50 mV that the specification asks for.

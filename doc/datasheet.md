@@ -1,0 +1,218 @@
+# Raife ECG front end, datasheet
+
+Raife is a duty-cycled ECG front end for a wearable patch SoC on SKY130 at 1.8 V. The electrodes are AC-coupled through 20 pF input capacitors into a fully differential amplifier with 200 fF feedback capacitors, so the mid-band gain is 40 dB and the electrodes' DC offset is stored on the input capacitors. PMOS pseudo-resistors across the feedback capacitors set a high-pass corner well below 1 Hz. The OTA is a PMOS-input folded cascode whose NMOS cascodes take their gate from a wide-swing bias, and a continuous-time CMFB loop holds the output common mode at vcm. A small sequencer brings the amplifier out of power-down through a reset window, after which ready rises and the outputs are settled.
+
+The figures below come from ngspice runs through the sign-off command on the kit's models. Each figure says whether it was taken on the extracted core (the drawn OTA, bias and CMFB amplifier, with the input network and the sequencer as schematic), on the schematic, or from the real-number model.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| elp, eln | input | Electrode inputs, AC-coupled through 20 pF each |
+| outp, outn | output | Differential output, common mode at vcm, for 0.5 pF each |
+| vcm | input | Output common-mode reference, 0.85 V, kept on in power-down |
+| iref | input | 1.5 uA reference current sourced into the pin, blocked in power-down |
+| clk | input | 1 MHz sequencer clock; it may stop once ready is high and in power-down |
+| rst_n | input | Sequencer reset, active low, asynchronous |
+| en | input | Wake request, asynchronous to clk; low is power-down |
+| cnt3 to cnt0 | input | Reset hold count, sampled once per wake |
+| ready | output | High once the amplifier is released and settled |
+| vdda | supply | Analog supply |
+| vddd | supply | Sequencer supply, at the same voltage as vdda |
+| vss | ground | Common ground and substrate |
+
+The transistor-level top is the subcircuit `raife_afe` in `spice/raife_afe.spice`, with the pins in the order elp eln outp outn vcm iref clk rst_n en cnt3 cnt2 cnt1 cnt0 ready vdda vddd vss.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| vdda, vddd | 1.62 to 1.98 V, equal |
+| Temperature | 0 to 70 C |
+| vcm | 0.85 V, driven through 1 kohm in the testbenches |
+| iref | 1.5 uA from a PMOS mirror with real compliance |
+| Load | 0.5 pF on each output |
+| Electrodes | 51 kohm in parallel with 47 nF each, 300 mV differential offset |
+| Clock | 1 MHz, edges of at most 1.2 ns for the sequencer's timing (the testbenches drive 5 ns edges through 1 kohm) |
+
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C) and fhl (ff devices, 1.62 V, 70 C, low R and C), which is the hot end at low supply where switch leakage and output headroom are worst.
+
+## Characteristics
+
+Each cell gives the figure on the extracted core, the schematic figure in parentheses, and the model's figure in brackets where the model has one. `make datasheet` makes the table on the sources of this commit. The extracted figures come from `signoff sim signoff/raife.toml ac wake top thd power pd noise stb cmrr gmin startup model icmr --corner tt,ss,ff,fhl --samples 0 --out build/ds_ext` and, for the rows with seeds, from `signoff sim signoff/raife.toml wake cmrr --corner tt --out build/ds_seeds`. The schematic figures come from the first command with `--schematic`, and the model's from `make ecg`. Rows with seeds run at tt only, on the extracted core, and give the range over every seed.
+
+<!-- rows: begin -->
+| Row | Figure | Limit | tt | ss | ff | fhl |
+|---|---|---|---|---|---|---|
+| gain | ac.gain_db | 39 to 41 dB | 39.90 (39.90) [39.90] | 39.91 (39.92) [39.91] | 39.87 (39.88) [39.87] | 39.87 (39.87) [39.87] |
+| hp_corner | ac.hp_hz | reported | 0.0016 (0.0016) [0.0016] | 2.8e-05 (2.8e-05) [2.8e-05] | 0.1906 (0.1907) [0.1906] | 0.1906 (0.1906) [0.1906] |
+| noise | noise.vn_uvrms | at most 6 uVrms | 5.033 (5.017) [5.036] | 4.984 (4.971) [4.987] | 5.133 (5.114) [5.136] | 5.138 (5.119) [5.142] |
+| noise_stretch | noise.vn_uvrms | at most 4 uVrms, stretch | 5.033 (5.017) [5.036] | 4.984 (4.971) [4.987] | 5.133 (5.114) [5.136] | 5.138 (5.119) [5.142] |
+| swing | thd.swing_vpp | at least 1.4 Vpp | 1.481 (1.481) | 1.483 (1.483) | 1.473 (1.474) | 1.469 (1.469) |
+| thd | thd.thd_pct | at most 1 % | 0.04405 (0.04284) | 0.04499 (0.04387) | 0.1057 (0.1041) | 0.1976 (0.196) |
+| pm_dm | stb.pm_dm_deg | at least 60 deg | 90.20 (90.44) | 90.16 (90.39) | 90.32 (90.58) | 90.35 (90.60) |
+| pm_cm | stb.pm_cm_deg | at least 55 deg | 72.95 (75.19) | 73.27 (75.31) | 72.92 (75.21) | 72.88 (75.09) |
+| cmrr | cmrr.cmrr_db, 30 seeds | at least 55 dB | 69.39 to 103.2 |  |  |  |
+| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) |
+| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) |
+| power | power.power_uw | at most 50 uW | 35.02 (35.02) | 31.37 (31.37) | 38.61 (38.61) | 31.49 (31.49) |
+| pd_analog | pd.ipd_analog_na | at most 200 nA | 0.05612 (0.02658) | 0.05252 (0.02046) | 0.1105 (0.07369) | 0.1092 (0.06706) |
+| pd_logic | pd.ipd_logic_na | reported | 0.1567 (0.1567) | 0.04321 (0.04321) | 2.165 (2.165) | 1.16 (1.16) |
+| function_tt | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.88) | 39.87 (39.87) |
+| function | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.88) | 39.87 (39.87) |
+| model_wake | model.wake_error_pct | at most 15 % | 0.0031 (0.003) | 0.0051 (0.0051) | 0.0024 (0.0024) | 0.0013 (0.0013) |
+| fold_margin | ac.fold_margin_mv | at least 50 mV | 102.5 (102.5) | 128.2 (128.2) | 75.93 (75.93) | 75.66 (75.66) |
+| tail_margin | ac.tail_margin_mv | at least 50 mV | 385.1 (385.1) | 76.03 (76.55) | 721.1 (720.5) | 361.1 (360.6) |
+| op_controls | ac.ctl_err_mv | at most 50 mV | 2.2e-13 (2.2e-13) | 0 (0) | 2.2e-13 (2.2e-13) | 0 (0) |
+| op_inputs | ac.xp_err_mv | at most 50 mV | 0.3302 (0.3302) | 2.119 (2.1) | 0.1613 (0.1587) | 0.2045 (0.2071) |
+| xp_drift | ac.xp_drift_mv | at most 50 mV, stretch | 1.268 (1.268) | 17.18 (14.77) | 0.4613 (0.4579) | 0.6746 (0.6815) |
+| cm_drift | ac.cm_drift_mv | at most 10 mV, stretch | 1.706 (1.613) | 14.58 (11.68) | 0.6284 (0.6215) | 0.8108 (0.8158) |
+| noise_controls | noise.ctl_err_mv | at most 50 mV | 2.2e-13 (2.2e-13) | 0 (0) | 2.2e-13 (2.2e-13) | 0 (0) |
+| noise_inputs | noise.xp_err_mv | at most 50 mV | 0.3302 (0.3302) | 2.119 (2.103) | 0.1613 (0.1587) | 0.2045 (0.2071) |
+| stb_controls | stb.ctl_err_mv | at most 50 mV | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| stb_inputs | stb.xp_err_mv | at most 50 mV | 0.3302 (0.3309) | 2.119 (2.1) | 0.1613 (0.149) | 0.2045 (0.2058) |
+| cmrr_inputs | cmrr.xp_err_mv, 30 seeds | at most 50 mV | 0.7761 to 8.042 |  |  |  |
+| wake_seeds, cnt = 0 | wake.wake_us, 10 seeds | at most 100 us | 43.70 |  |  |  |
+| wake_seeds, cnt = 15 | wake.wake_us, 10 seeds | at most 100 us | 58.70 |  |  |  |
+| wake_seeds_dm, cnt = 0 | wake.dm_final_mv, 10 seeds | -10 to 10 mV | -1.178 to 2.284 |  |  |  |
+| wake_seeds_dm, cnt = 15 | wake.dm_final_mv, 10 seeds | -10 to 10 mV | -1.177 to 2.283 |  |  |  |
+| wake_seeds_cm, cnt = 0 | wake.cm_final_mv, 10 seeds | -10 to 10 mV | -4.861 to 6.749 |  |  |  |
+| wake_seeds_cm, cnt = 15 | wake.cm_final_mv, 10 seeds | -10 to 10 mV | -4.872 to 6.74 |  |  |  |
+| startup | startup.startup_us | at most 20 us | 11.17 (11.00) | 14.43 (14.64) | 10.62 (10.30) | 10.02 (9.72) |
+| startup_iref | startup.fast_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) |
+| startup_iref_slow | startup.slow_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) |
+| gmin_shift | gmin.gmin_shift_pct | at most 1 % | 0.00019 (0.0033) | 0.4043 (0.4088) | 0.004 (0.0039) | 0.0019 (0.001) |
+| thd_cm_error | thd.cm_err_mv | at most 10 mV | 0.1828 (0.1871) | 1.837 (1.819) | 0.2179 (0.1967) | 0.9442 (0.9479) |
+| noise_pseudo | noise.vn_pseudo_uvrms | at most 1 uVrms, stretch | 9.9e-06 (9.9e-06) | 6.3e-07 (2.8e-07) | 0.0011 (0.0011) | 0.0011 (0.0011) |
+<!-- rows: end -->
+
+The gain, high-pass corner and noise in the model column are the figures that the model bench takes from its own ac and noise runs of the same blocks, with the wire loads of the top level added, so they sit within 0.01 dB and 0.3 % of the extracted column. The model's wake time is its own simulation, driven by the RTL sequencer, and is compared with the transistors' in the row model_wake. The stretch rows noise_stretch, xp_drift and cm_drift are missed at some corners: the noise is 5.0 to 5.1 uVrms against the 4 uVrms stretch, and the drift estimates at ss rest on held currents below 0.1 fA, where the solver's own noise sets them.
+
+## Input common-mode range
+
+In operation the OTA's inputs sit at the output common mode, which the CMFB loop holds at vcm. The icmr bench drives both OTA inputs from one source, lets the CMFB loop hold the outputs at vcm through a resistive sense of their common mode, and sweeps the inputs from 0 to 1.9 V to find where the tail, an input device or a folding sink leaves saturation (extracted core, `build/ds_ext`).
+
+| Corner | Lower limit | Upper limit (tail) | vcm |
+|---|---|---|---|
+| tt | 0 V (pair and sinks stay saturated) | 1.24 V | 0.85 V |
+| ss | 0 V (pair and sinks stay saturated) | 0.93 V | 0.85 V |
+| ff | 0.11 V | 1.58 V | 0.85 V |
+| fhl | 0.11 V | 1.22 V | 0.85 V |
+
+vcm sits inside this range at every corner. At ss, 0 C, 1.62 V only 80 mV are left above it, the same edge that the tail_margin row guards (76 mV above V_SD,sat in the ac bench's op).
+
+## Power
+
+At tt the front end draws 17.96 uA from vdda and 1.50 uA of iref, 35.0 uW in all, against the 50 uW of the specification (power bench, extracted core, `build/ds_ext`). The split by block comes from `make power-blocks`, which puts each block of the core on its own supply source in the run-state op of the schematic at tt. Its total, 17.96 uA, equals the power bench's transient.
+
+| Block | Current from vdda at tt | Power at 1.8 V |
+|---|---|---|
+| OTA (tail and top sources) | 8.99 uA | 16.2 uW |
+| Bias generator | 7.49 uA | 13.5 uW |
+| CMFB amplifier | 1.48 uA | 2.7 uW |
+| Input network (switch drivers, clamps) | below 1 pA | 0 |
+| iref, drawn by the bias from the reference | 1.50 uA | 2.7 uW |
+| Sequencer (vddd) | 0.17 nA | 0.3 nW |
+| Total | 19.46 uA | 35.0 uW |
+
+At every corner (power and pd benches, extracted core, `build/ds_ext`; power-down current with en low, after the clock has stopped):
+
+| Corner | vdda current | iref | Logic (vddd) | Power | Power-down, vdda | Power-down, logic |
+|---|---|---|---|---|---|---|
+| tt | 17.96 uA | 1.498 uA | 0.171 nA | 35.0 uW | 0.0561 nA | 0.157 nA |
+| ss | 17.87 uA | 1.495 uA | 0.0482 nA | 31.4 uW | 0.0525 nA | 0.0432 nA |
+| ff | 18.00 uA | 1.501 uA | 2.08 nA | 38.6 uW | 0.111 nA | 2.16 nA |
+| fhl | 17.94 uA | 1.497 uA | 1.13 nA | 31.5 uW | 0.109 nA | 1.16 nA |
+
+## Wake sequence
+
+In power-down (en or rst_n low) the sequencer holds bias_en low and amp_rst and cm_rst high, and ready low. The bias is off and blocks iref, the power-down clamps hold outp and outn at vcm, the reset switches tie xp and xn to the outputs, and the CM sense bridges tie cms to them. Every high-impedance node therefore starts a wake from vcm. en and rst_n clear the sequencer without a clock edge, so power-down also works with the clock stopped.
+
+When en rises, it passes a two-flop synchroniser, and bias_en rises on the third rising clock edge. The bias starts and the output common mode dips by a few hundred millivolts before the CMFB loop pulls it back, all inside the reset window. Meanwhile each side of the amplifier is a follower with the OTA's full gain, so the input capacitors store the electrodes' offset and the OTA's offset. The CM sense bridges open 8 cycles before the reset, and then amp_rst falls and ready rises together.
+
+| Event | Rising clock edge after en | Time after en at cnt = 0 | at cnt = 15 |
+|---|---|---|---|
+| bias_en rises | 3 | 2.7 us | 2.7 us |
+| cm_rst falls | 36 + cnt | 35.7 us | 50.7 us |
+| amp_rst falls, ready rises | 44 + cnt | 43.7 us | 58.7 us |
+
+The times are for en rising 0.3 us before a clock edge, as in the testbenches. en is asynchronous, so in general ready rises 43 to 44 us plus cnt cycles after en at 1 MHz. At every corner and in every mismatch seed of the wake runs, the outputs are already inside their 10 mV bands when amp_rst falls, so the wake time is the release time.
+
+![Wake at tt](plots/wake.png)
+
+## Real-number model
+
+`model/raife_amp.sv` models the amplifier in fixed steps, and `model/raife_afe_model.sv` wraps it with the RTL sequencer so that en, cnt, clk and ready behave as they do in the transistors. In each step the differential input passes the high-pass corner, the mid-band gain with its sign, the closed-loop pole with the slew limit, and a clip at the output limits. The output common mode is held at vcm in power-down, follows the dip and recovery after bias_en, and steps to its levels with cm_rst and amp_rst released. The input-referred noise is white, seeded, and sized so that its share from 1 to 500 Hz equals the .noise figure. ngspice's devices are silent in transient, so this noise is an estimate from .noise, not a simulation.
+
+The model bench (`benches/model.py`, bench `model`) takes every figure from block runs at the corner on the same netlists as the other benches: an op, ac and .noise run of the input network and the core (`benches/model_ac.sp`), and a transient of the same blocks with bias_en, cm_rst and amp_rst stepped and two 25 mV input steps that drive the outputs to their limits (`benches/model_tran.sp`). It then runs the transistor wake deck and the model's wake at the same corner and compares the wake times (row model_wake, at most 15 %).
+
+The model's figures at each corner (`make ecg`, which runs the model bench on the extracted core):
+
+| Figure | Unit | tt | ss | ff | fhl |
+|---|---|---|---|---|---|
+| Mid-band gain | dB | 39.90 | 39.91 | 39.87 | 39.87 |
+| Sign of outp - outn against elp - eln |  | +1 | +1 | +1 | +1 |
+| High-pass corner | Hz | 0.0016 | 2.8e-05 | 0.19 | 0.19 |
+| Closed-loop pole | kHz | 76.5 | 76.3 | 74.8 | 74.4 |
+| Slew rate, differential | V/us | 1.03 | 1.03 | 1.01 | 1.01 |
+| Differential output limit, positive | V | 1.360 | 1.325 | 1.255 | 1.204 |
+| Differential output limit, negative | V | -1.357 | -1.323 | -1.253 | -1.202 |
+| Input noise, 1 to 500 Hz | uVrms | 5.04 | 4.99 | 5.14 | 5.14 |
+| CM dip starts after bias_en | us | 1.47 | 0.00 | 1.41 | 1.47 |
+| CM extreme after bias_en | us | 4.09 | 4.56 | 5.06 | 4.12 |
+| CM extreme | mV | -674 | -819 | -475 | -532 |
+| CM within 10 mV after bias_en | us | 15.9 | 17.3 | 17.1 | 15.5 |
+| CM error after release | mV | -0.27 | -2.22 | 1.92 | -2.67 |
+| Differential step at release | mV | -0.077 | -0.087 | -0.062 | -0.071 |
+| Wake, transistors, cnt = 0 | us | 43.70 | 43.70 | 43.70 | 43.70 |
+| Wake, model, cnt = 0 | us | 43.70 | 43.70 | 43.70 | 43.70 |
+| Wake-time error (row model_wake) | % | 0.00307 | 0.00511 | 0.00242 | 0.00133 |
+
+The wake time of the transistors is the release time at every corner, because the outputs are already in their bands when amp_rst falls, and the model reproduces it through the same RTL sequencer. The model's CM dip has the transistors' depth, time and recovery, but falls as one straight ramp where the transistors' CM falls in two steps (plot in the wake section). At ss the CM error leaves the band right at the bias_en edge, so its delay reads 0.
+
+### Long ECG record
+
+`make ecg` runs the model bench at each corner and then a 10 s synthetic ECG record through the model with each corner's figures (`tests/cases/ecg_record.py`, 72 beats a minute with a 1 mV R wave, baseline wander of 0.3 mV at 0.25 Hz and 0.15 mV at 0.07 Hz, and 50 Hz mains of 20 mV common mode and 30 uV differential on the 300 mV electrode offset). The model rejects the common-mode mains entirely, because it has no path from input common mode to output.
+
+Results of `make ecg` (the in-band gain is the ratio of output to input power from 1 to 40 Hz over the record after its first second):
+
+| Corner | Gain, 1 to 40 Hz (dB) | 50 Hz in (uV) | 50 Hz out (mV) | Output peak (mV) |
+|---|---|---|---|---|
+| tt | 39.87 | 30.4 | 3.11 | 125 |
+| ss | 39.88 | 30.4 | 3.12 | 125 |
+| ff | 39.83 | 30.4 | 3.09 | 120 |
+| fhl | 39.82 | 30.4 | 3.09 | 120 |
+
+The 50 Hz line at the output is the differential 30 uV times the gain. The output peaks at 125 mV, about a tenth of the differential output limit.
+
+![ECG record through the model](plots/ecg.png)
+
+## Sequencer
+
+The sequencer is `rtl/raife_seq.sv`, synthesised by Yosys to sky130_fd_sc_hd cells and simulated as that netlist in every transistor run. Its self-checking testbench wakes the RTL sequencer and the model at every count, drops en and pulses rst_n in the middle of a count, releases rst_n with en high, stops the clock in power-down and restarts it, and checks that ready never rises before the outputs are in their bands and that power-down follows at once when en falls. A reset test in Icarus starts with every input unknown and counts every unknown output from the moment rst_n is asserted, on the RTL and on the netlist. The stock OpenROAD flow places and routes the sequencer on sky130hd and times it at the kit's slow and fast views with a 5 % derate.
+
+| Figure | Bench | Result |
+|---|---|---|
+| Failed checks | `seq.failures` | 0 |
+| Unknown outputs after reset | `seq.unknowns` | 0 |
+| Routing, antenna and electrical violations | `flow.violations` | 0 |
+| Worst slack, ss -40 C 1.60 V view | `flow.slack_slow_ns` | 0.64 ns (hold) |
+| Worst slack, ff 100 C 1.95 V view | `flow.slack_fast_ns` | 0.17 ns (hold) |
+
+These come from `signoff sim signoff/raife.toml seq flow --corner tt` on the sources of this commit. The clock pin is timed with edges of 1.2 ns, which is what the SoC must deliver. The routed block is about 60 x 60 um with 776 um2 of cells.
+
+## Drawn core
+
+The core (OTA, bias and CMFB amplifier) is drawn by `scripts/draw_raife_core.py` and measures 173.9 x 133.4 um (23 205 um2). It passes KLayout's and Magic's DRC and matches `spice/raife_core.spice` in LVS with 88 devices (`signoff run signoff/raife_core.toml`). The input network and the sequencer are not drawn in this version.
+
+![Drawn core](raife_core.png)
+
+## Plots
+
+`scripts/plot_datasheet.py` writes the plots in `doc/plots` from the runs of `make ecg` and `make thd-sweep`.
+
+![Closed-loop gain](plots/gain.png)
+
+![Input-referred noise density](plots/noise.png)
+
+![THD against output swing](plots/thd.png)
