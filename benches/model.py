@@ -158,9 +158,9 @@ def transient_figures(path):
     if abs(common[reset][-1]) > BAND:
         raise MeasureError("the output CM is outside the band when cm_rst falls")
     index = np.nonzero(outside)[0]
-    first, last = index[0], index[-1]
+    first = index[0]
     t_leave = np.interp(BAND, [abs(common[first - 1]), abs(common[first])], time[first - 1:first + 1])
-    t_band = np.interp(BAND, [abs(common[last + 1]), abs(common[last])], [time[last + 1], time[last]])
+    t_band = wake.band_entry(time[reset], common[reset], "the output CM after bias start")
     peak = index[np.argmax(np.abs(common[index]))]
 
     figures = {

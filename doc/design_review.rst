@@ -297,7 +297,8 @@ Benches, model and flow
      - A linear sweep of 1 Hz steps to 500 Hz, in the noise bench and in the model bench's
        noise run (note on the noise band).
      - ``tests/test_measures_noise.py`` integrates a stand-in resistor of known noise over the
-       band. ``noise`` at tt moved from 4.96 to 5.03 uVrms.
+       band. ``noise`` at tt moved from 4.96 to 5.03 uVrms (``signoff sim
+       signoff/raife.toml noise --corner tt`` before and after, extracted core).
    * - B2
      - Three measures inside the decks printed a figure on bad input: a missing or negative
        noise share, a loop with its sign reversed (231.9 deg of margin), a negative v(xp) in
@@ -313,4 +314,5 @@ Benches, model and flow
      - moderate
      - The clock pin asks for edges of at most 1.2 ns, and the flow is timed there (note on
        the clock edge). The benches keep 5 ns edges.
-     - ``flow``: 0 violations, worst slack 0.64 ns slow and 0.17 ns fast.
+     - ``flow`` (``signoff sim signoff/raife.toml seq flow --corner tt``): 0 violations,
+       worst slack 0.64 ns slow and 0.17 ns fast.

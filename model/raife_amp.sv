@@ -50,11 +50,11 @@ module raife_amp (
     // State
     real vd_in, vd_hp, vd_out, cap_v, offset_v, target_v, step_v;
     real cm_err;
-    real t_bias, t_cm_release, t_release;
+    real t_bias;
     real tau_cm;
     real noise_sigma, noise_v;
     integer noise_seed;
-    logic bias_seen, cm_released, released;
+    logic cm_released, released;
 
     function automatic real arg(input string name, input real fallback);
         real value;
@@ -142,31 +142,20 @@ module raife_amp (
         cap_v = 0.0;
         offset_v = 0.0;
         cm_err = 0.0;
-        bias_seen = 1'b0;
         cm_released = 1'b0;
         released = 1'b0;
     end
 
-    // Edge times of the controls
-    always @(posedge bias_en) begin
-        t_bias = now_s();
-        bias_seen = 1'b1;
-    end
-    always @(negedge cm_rst) if (bias_en) begin
-        t_cm_release = now_s();
-        cm_released = 1'b1;
-    end
+    // Control edges
+    always @(posedge bias_en) t_bias = now_s();
+    always @(negedge cm_rst) if (bias_en) cm_released = 1'b1;
     always @(negedge amp_rst) if (bias_en) begin
-        t_release = now_s();
         released = 1'b1;
         offset_v = dm_reset_v + dm_step_v;
     end
     always @(negedge bias_en or posedge amp_rst) begin
         released = 1'b0;
-        if (!bias_en) begin
-            bias_seen = 1'b0;
-            cm_released = 1'b0;
-        end
+        if (!bias_en) cm_released = 1'b0;
     end
     always @(posedge cm_rst) cm_released = 1'b0;
 
