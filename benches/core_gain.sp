@@ -27,7 +27,7 @@ VDP dp 0 dc 0 ac 0.5
 VDN dn 0 dc 0 ac 0.5 180
 
 * Source stepping stalls near zero supply at ss, 0 C. Newton starts from the intended op instead.
-.nodeset v(xp)=0.85 v(xn)=0.85 v(outp)=0.85 v(outn)=0.85 v(cms)=0.85
+.nodeset v(xp)=0.8 v(xn)=0.8 v(outp)=0.8 v(outn)=0.8 v(cms)=0.8
 
 .control
 * no transient operating point, which would hide an op that Newton cannot reach

@@ -15,9 +15,12 @@ XMO out gate vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 VSENSE out iref 0
 .ends bench_iref
 
-* vcm reference, 0.85 V behind the 1 kohm output of the SoC's reference buffer
+* output common-mode reference, from the SoC's reference buffer
+.param vcm_level = 0.8
+
+* vcm behind the buffer's 1 kohm output
 .subckt bench_vcm vcm vss
-VREF ref vss 0.85
+VREF ref vss {vcm_level}
 RREF ref vcm 1k noisy=0
 .ends bench_vcm
 
@@ -57,7 +60,7 @@ VS19 clk s19 PULSE(0 {high / 20} {1u + 19 * 0.25n} 0.25n 0.25n 499.75n 1u 100)
 .subckt bench_afe sp sn en_source outp outn vcm vdda vddd vbench vss params: count=0
 XIREF iref vbench vss bench_iref
 * vcm comes up with the supplies
-VVCM vcm_ramp vss PWL(0 0 2u 0.85)
+VVCM vcm_ramp vss PWL(0 0 2u {vcm_level})
 RVCM vcm_ramp vcm 1k
 XEP sp elp bench_electrode
 XEN sn eln bench_electrode

@@ -10,7 +10,7 @@ XBE be_source bias_en bench_drive
 
 * both OTA inputs on one source, and the outputs' common mode sensed for the CMFB as the
 * input network's units do it in the run
-VIC xp 0 0.85
+VIC xp 0 {vcm_level}
 VXN xn xp 0
 XCORE xp xn outp outn cms vcm iref bias_en vdda 0 raife_core
 RSP outp cms 10meg noisy=0

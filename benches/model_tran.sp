@@ -4,7 +4,7 @@
 VDD vdda 0 PWL(0 0 2u {vdd})
 VBENCH vbench 0 PWL(0 0 2u {vdd})
 XIREF iref vbench 0 bench_iref
-VVCM vcm_ramp 0 PWL(0 0 2u 0.85)
+VVCM vcm_ramp 0 PWL(0 0 2u {vcm_level})
 RVCM vcm_ramp vcm 1k
 
 * the sequencer's spacing at cnt = 0: cm_rst 33 and amp_rst 41 cycles after bias_en

@@ -22,14 +22,14 @@ CLN outn vss 0.5p
 * fast ramp, then bias_en off for 40 us and for 1 us
 VFAST vfast 0 PWL(0 0 2u {vdd})
 VFASTB vfastb 0 PWL(0 0 2u {vdd})
-VFASTC vfastc 0 PWL(0 0 2u 0.85)
+VFASTC vfastc 0 PWL(0 0 2u {vcm_level})
 VBEF befast 0 PWL(0 0 2u {vdd} 80u {vdd} 80.005u 0 120u 0 120.005u {vdd} 200u {vdd} 200.005u 0 201u 0 201.005u {vdd})
 XFAST vfast vfastb vfastc befast 0 bench_startup
 
 * slow ramp, bias_en follows the supply
 VSLOW vslow 0 PWL(0 0 1m {vdd})
 VSLOWB vslowb 0 PWL(0 0 1m {vdd})
-VSLOWC vslowc 0 PWL(0 0 1m 0.85)
+VSLOWC vslowc 0 PWL(0 0 1m {vcm_level})
 XSLOW vslow vslowb vslowc vslow 0 bench_startup
 
 * The trapezoidal rule rang on the iref node with period 2 steps at ss, so the run uses Gear.

@@ -37,7 +37,7 @@ VINJC injc 0 dc 0 ac 0
 
 * Gmin and source stepping both failed at ss, 0 C, 1.98 V from zero. Newton starts from the
 * intended op instead.
-.nodeset v(xp)=0.85 v(xn)=0.85 v(outp)=0.85 v(outn)=0.85 v(cms)=0.85 v(xpc)=0.85 v(xnc)=0.85 v(cmsc)=0.85
+.nodeset v(xp)=0.8 v(xn)=0.8 v(outp)=0.8 v(outn)=0.8 v(cms)=0.8 v(xpc)=0.8 v(xnc)=0.8 v(cmsc)=0.8
 
 .control
 * no transient operating point, which would hide an op that Newton cannot reach
