@@ -86,7 +86,7 @@ Each cell gives the figure on the extracted core, the schematic figure in parent
 | noise_pseudo | noise.vn_pseudo_uvrms | at most 1 uVrms, stretch | 9.9e-06 (9.9e-06) | 6.3e-07 (2.8e-07) | 0.0011 (0.0011) | 0.0011 (0.0011) |
 <!-- rows: end -->
 
-The gain, high-pass corner and noise in the model column are the figures that the model bench takes from its own ac and noise runs of the same blocks, with the wire loads of the top level added, so they sit within 0.01 dB and 0.3 % of the extracted column. The model's wake time is its own simulation, driven by the RTL sequencer, and is compared with the transistors' in the row model_wake. The stretch rows noise_stretch, xp_drift and cm_drift are missed at some corners: the noise is 5.0 to 5.1 uVrms against the 4 uVrms stretch, and the drift estimates at ss rest on held currents below 0.1 fA, where the solver's own noise sets them.
+The noise rows are ngspice's .noise with each feedback stack's 4kT/R and the shot noise of the currents held at xp and xn added as current sources across the stacks, because the kit's pfet makes almost no noise at V_DS = 0. Together they are 0.81 uVrms at ff and fhl, which raises the total there from 5.13 to 5.20 uVrms, and less than 0.07 uVrms elsewhere. They are nearly all of the pseudo-resistors' share. The reset switches' junctions on xp and xn are silent in the model in the same way and are not counted. The gain, high-pass corner and noise in the model column are the figures that the model bench takes from its own ac and noise runs of the same blocks, with the wire loads of the top level added, so the gain sits within 0.01 dB and the corner within 0.3 % of the extracted column. The model bench's noise run does not add the stacks' and held currents' noise, so the model's noise sits up to 1.2 % under the extracted figure at ff and fhl. The model's wake time is its own simulation, driven by the RTL sequencer, and is compared with the transistors' in the row model_wake. The stretch rows noise_stretch, xp_drift and cm_drift are missed at some corners: the noise is 5.0 to 5.2 uVrms against the 4 uVrms stretch, and the drift estimates at ss rest on held currents below 0.1 fA, where the solver's own noise sets them.
 
 ## Input common-mode range
 
