@@ -7,7 +7,7 @@
 
 module raife_record_tb;
 
-    localparam real VCM = 0.85;
+    localparam real VCM = 0.8;
 
     real elp = 0.0, eln = 0.0, vcm = VCM;
     logic clk = 1'b0, rst_n = 1'b1, en = 1'b0;

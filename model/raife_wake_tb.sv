@@ -33,7 +33,7 @@ module raife_wake_tb;
     initial begin
         for (int step = 1; step <= 20; step++) begin
             #100;
-            vcm = 0.85 * step / 20.0;
+            vcm = 0.8 * step / 20.0;
         end
     end
 

@@ -24,7 +24,7 @@ module raife_seq_tb;
     // Front end pins
     real        elp = 1.0;
     real        eln = 0.7;
-    real        vcm = 0.85;
+    real        vcm = 0.8;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       en;

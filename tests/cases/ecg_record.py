@@ -16,7 +16,7 @@ WAVES = [
 ]
 
 
-def record(seconds=10.0, rate=2000.0, bpm=72.0, offset=0.3, common=0.85, seed=7):
+def record(seconds=10.0, rate=2000.0, bpm=72.0, offset=0.3, common=0.8, seed=7):
     time = np.arange(0.0, seconds, 1.0 / rate)
     rng = np.random.default_rng(seed)
 

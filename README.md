@@ -148,7 +148,7 @@ The logic is checked in Icarus by `benches/seq.py` (bench `seq`, or `make seq-be
 | `failures` | `tb/raife_seq_tb.sv`, the RTL sequencer inside the real-number model of the front end | Failed checks of the wake contract |
 | `unknowns` | `tb/raife_seq_reset_tb.sv`, once on the RTL and once on the synthesised netlist | Samples with an output at x or z, from the moment rst_n is asserted |
 
-`tb/raife_seq_tb.sv` runs a 1 MHz clock on the grid of the transistor wake runs, with elp at 1.0 V, eln at 0.7 V and vcm at 0.85 V, and wakes the front end at every count. bias_en must rise on the third rising clock edge after en and rst_n are both high, and cm_rst, amp_rst and ready must follow on the cycles given above, so at cnt = 0 ready rises on the 44th edge, 43.7 us after en. The outputs must be within 10 mV of each other and of vcm when ready rises and for the 400 us after it. The bench also drops en, pulses rst_n and changes cnt in the middle of a count, releases rst_n with en already high, and stops the clock before power-down, which must then be reached and held without a clock edge. When en or rst_n falls, the four outputs must take their power-down levels at once, and outp and outn must sit at vcm one model step later. If the bench stops early or runs past 30 ms of simulated time, the script prints no figure and fails.
+`tb/raife_seq_tb.sv` runs a 1 MHz clock on the grid of the transistor wake runs, with elp at 1.0 V, eln at 0.7 V and vcm at 0.8 V, and wakes the front end at every count. bias_en must rise on the third rising clock edge after en and rst_n are both high, and cm_rst, amp_rst and ready must follow on the cycles given above, so at cnt = 0 ready rises on the 44th edge, 43.7 us after en. The outputs must be within 10 mV of each other and of vcm when ready rises and for the 400 us after it. The bench also drops en, pulses rst_n and changes cnt in the middle of a count, releases rst_n with en already high, and stops the clock before power-down, which must then be reached and held without a clock edge. When en or rst_n falls, the four outputs must take their power-down levels at once, and outp and outn must sit at vcm one model step later. If the bench stops early or runs past 30 ms of simulated time, the script prints no figure and fails.
 
 The reset test starts with every input unknown, asserts rst_n and then applies 4000 random changes of en, rst_n and cnt from a fixed seed. It samples the outputs 2 ns after every clock edge and input change, because the cells' functional models give each flop a unit delay of 1 ns, and at every output change. The planted fault `cm_release_late` releases cm_rst one cycle late, and the sequencer bench fails it.
 
