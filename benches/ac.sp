@@ -51,10 +51,40 @@ echo "xp_err_mv = $&xp_err_mv"
 * through the stacks instead and shifts these nodes by the current times the stack resistance.
 let hold_xp_fa = 1e15 * max(abs(i(lh_rfp_xp)), abs(i(lh_rfn_xn)))
 let hold_cms_fa = 1e15 * abs(i(lh_rsp_cms))
-set hold_xp = "$&hold_xp_fa"
-set hold_cms = "$&hold_cms_fa"
 echo "hold_xp_fa = $&hold_xp_fa"
 echo "hold_cms_fa = $&hold_cms_fa"
+
+* stack resistances from the op
+* Each stack is the sum of its elements' channel and drain-junction resistances, as in the noise
+* bench. The high-pass corner would give it only through Cf, which moves with the cap corner.
+* A missing device voids the sums rather than counting as zero, and each set line carries one
+* @{} at most, because two crash ngspice.
+set conducting = 1
+foreach stack rfp rfn rsp rsn
+  set sum = 0
+  foreach element 0a 0b 1a 1b 2a 2b 3a 3b
+    set device = m.xin.x{$stack}_{$element}.msky130_fd_pr__pfet_01v8
+    set channel = "@{$device}[gds]"
+    set junction = "@{$device}[gbd]"
+    set sum = "$sum + 1 / ($channel + $junction)"
+    set conducting = "$conducting * (($channel + $junction) gt 0)"
+  end
+  let {$stack}_ohm = $sum
+end
+let stacks_conduct = $conducting
+
+* DC shifts over seconds
+* xp and xn each sit behind one feedback stack, cms behind both sense stacks in parallel.
+if stacks_conduct
+  let stack_ohm = max(rfp_ohm, rfn_ohm)
+  let sense_ohm = rsp_ohm * rsn_ohm / (rsp_ohm + rsn_ohm)
+  let xp_drift_mv = 1e-12 * hold_xp_fa * stack_ohm
+  let cm_drift_mv = 1e-12 * hold_cms_fa * sense_ohm
+  echo "stack_ohm = $&stack_ohm"
+  echo "sense_ohm = $&sense_ohm"
+  echo "xp_drift_mv = $&xp_drift_mv"
+  echo "cm_drift_mv = $&cm_drift_mv"
+end
 
 * folding sinks and tail, margin above saturation
 * V_DS,sat comes from bench copies of a sink unit and a tail unit held at the core's own gate
@@ -74,14 +104,6 @@ let hp_level = gain_db - 3
 meas ac hp_hz when gdb=hp_level rise=1
 echo "gain_db = $&gain_db"
 echo "hp_hz = $&hp_hz"
-
-* stack resistance from the corner and the 200 fF of Cf, and the DC shifts that it gives
-let stack_ohm = 1 / (2 * pi * hp_hz * 200e-15)
-let xp_drift_mv = 1e-12 * $hold_xp * stack_ohm
-let cm_drift_mv = 1e-12 * $hold_cms * stack_ohm / 2
-echo "stack_ohm = $&stack_ohm"
-echo "xp_drift_mv = $&xp_drift_mv"
-echo "cm_drift_mv = $&cm_drift_mv"
 
 .endc
 

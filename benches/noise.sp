@@ -44,6 +44,16 @@ RHELDN heldn 0 1
 FHELDN outp xn VHELDN 0
 BTEMP temperature 0 V=temper
 
+* reset tee noise
+* The inner device of each tee is as silent at zero bias as the stacks' elements, so its 4kT G is
+* put back the same way, from xp or xn to vcm, where its well and the parked tee node sit.
+VSWITCHP switchp 0 0
+RSWITCHP switchp 0 1
+FSWITCHP vcm xp VSWITCHP 0
+VSWITCHN switchn 0 0
+RSWITCHN switchn 0 1
+FSWITCHN vcm xn VSWITCHN 0
+
 .control
 * no transient operating point, which would hide an op that Newton cannot reach
 optran 1 1 1 0 10u 0
@@ -110,12 +120,37 @@ if kelvin gt 0 and held_xp_a ge 0 and held_xn_a ge 0
   end
 end
 
+* reset tee conductances
+* Only the inner device of a tee touches xp or xn, by its channel (gds) and its source junction
+* (gbs). Its drain junction is on the parked tee node and does not count.
+let switch_xp_channel = @m.xin.xswp_b.msky130_fd_pr__pfet_01v8_lvt[gds]
+let switch_xp_junction = @m.xin.xswp_b.msky130_fd_pr__pfet_01v8_lvt[gbs]
+let switch_xn_channel = @m.xin.xswn_b.msky130_fd_pr__pfet_01v8_lvt[gds]
+let switch_xn_junction = @m.xin.xswn_b.msky130_fd_pr__pfet_01v8_lvt[gbs]
+let switch_xp_siemens = switch_xp_channel + switch_xp_junction
+let switch_xn_siemens = switch_xn_channel + switch_xn_junction
+set switch_set = 0
+if switch_xp_siemens gt 0 and switch_xn_siemens gt 0
+  let switch_xp_gain = sqrt(switch_xp_siemens)
+  let switch_xn_gain = sqrt(switch_xn_siemens)
+  alter fswitchp gain = switch_xp_gain
+  alter fswitchn gain = switch_xn_gain
+  if @fswitchp[gain] eq switch_xp_gain and @fswitchn[gain] eq switch_xn_gain
+    set switch_set = 1
+    let switch_xp_ohm = 1 / switch_xp_siemens
+    let switch_xn_ohm = 1 / switch_xn_siemens
+    echo "switch_xp_ohm = $&switch_xp_ohm"
+    echo "switch_xn_ohm = $&switch_xn_ohm"
+  end
+end
+
 * 1 Hz steps, because a dec sweep ends on its last point below 500 Hz (446.7 Hz at 20 a decade)
 noise v(outp, outn) vsp lin 500 1 500 1
 setplot noise2
 
 let stack_noise = inoise_total_rstackp^2 + inoise_total_rstackn^2
 let held_noise = inoise_total_rheldp^2 + inoise_total_rheldn^2
+let switch_noise = inoise_total_rswitchp^2 + inoise_total_rswitchn^2
 if $stack_set and stack_noise ge 0
   let vn_stack_uvrms = 1e6 * sqrt(stack_noise)
   echo "vn_stack_uvrms = $&vn_stack_uvrms"
@@ -124,10 +159,14 @@ if $held_set and held_noise ge 0
   let vn_held_uvrms = 1e6 * sqrt(held_noise)
   echo "vn_held_uvrms = $&vn_held_uvrms"
 end
+if $switch_set and switch_noise ge 0
+  let vn_switch_uvrms = 1e6 * sqrt(switch_noise)
+  echo "vn_switch_uvrms = $&vn_switch_uvrms"
+end
 
-* inoise_total holds both terms once their gains are set
+* inoise_total holds the added terms once their gains are set
 * A device with negative noise can make the integral NaN, and then nothing is printed.
-if $stack_set and $held_set and stack_noise ge 0 and held_noise ge 0 and inoise_total ge 0
+if $stack_set and $held_set and $switch_set and stack_noise ge 0 and held_noise ge 0 and switch_noise ge 0 and inoise_total ge 0
   let vn_uvrms = 1e6 * inoise_total
   echo "vn_uvrms = $&vn_uvrms"
 end

@@ -1,13 +1,34 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 DECK = "benches/ac.sp"
 CIRCUIT = "measure_ac.sp"
+ROOT = Path(__file__).resolve().parents[1]
 
-# the stand-in's high-pass is 1 fF into 1e17 ohm, and the deck takes 200 fF of Cf for the stack
+# the stand-in's high-pass is 1 fF into 1e17 ohm
 CORNER_HZ = 1 / (2 * math.pi * 1e17 * 1e-15)
-CF = 200e-15
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+# ngspice's default gmin, which every junction conductance carries
+JUNCTION_GMIN = 1e-12
+# stand-in stack elements, 26 nA junctions at 27 C
+SATURATION = 26e-9
+
+
+def stack_ohms(saturation=SATURATION):
+    """Eight elements in series, each is/vt plus gmin.
+
+    BSIM3 takes k/q as 8.617087e-5 V/K, 3e-5 below the value here, which the tolerances absorb.
+    """
+    return 8 / (saturation * CHARGE / (BOLTZMANN * 300.15) + JUNCTION_GMIN)
+
+
+def parallel(first, second):
+    return first * second / (first + second)
 
 
 def swept_crossing(corner_hz, gain=100, drop_db=3):
@@ -46,12 +67,43 @@ def test_corner_doubled(measure):
 @pytest.mark.parametrize("hold_xp, hold_xn", [("3e-18", "-7e-18"), ("-7e-18", "3e-18"), ("7e-18", "3e-18")])
 def test_stack_and_drifts(measure, hold_xp, hold_xn):
     figures = measure(DECK, CIRCUIT, hold_xp=hold_xp, hold_xn=hold_xn, hold_cms="-5e-18")
-    stack_ohm = 1 / (2 * math.pi * swept_crossing(CORNER_HZ) * CF)
     assert figures["hold_xp_fa"] == pytest.approx(0.007, rel=1e-5)
     assert figures["hold_cms_fa"] == pytest.approx(0.005, rel=1e-5)
-    assert figures["stack_ohm"] == pytest.approx(stack_ohm, rel=1e-5)
-    assert figures["xp_drift_mv"] == pytest.approx(7e-18 * stack_ohm * 1e3, rel=1e-5)
-    assert figures["cm_drift_mv"] == pytest.approx(5e-18 * stack_ohm / 2 * 1e3, rel=1e-5)
+    assert figures["stack_ohm"] == pytest.approx(stack_ohms(), rel=1e-4)
+    assert figures["sense_ohm"] == pytest.approx(stack_ohms() / 2, rel=1e-4)
+    assert figures["xp_drift_mv"] == pytest.approx(7e-18 * stack_ohms() * 1e3, rel=1e-4)
+    assert figures["cm_drift_mv"] == pytest.approx(5e-18 * stack_ohms() / 2 * 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("rfp, rfn", [(26e-9, 52e-9), (52e-9, 26e-9), (13e-9, 13e-9), (26e-9, 13e-9)])
+def test_larger_feedback_stack(measure, rfp, rfn):
+    figures = measure(DECK, CIRCUIT, hold_xp="7e-18", hold_cms="5e-18", rfp_saturation=rfp, rfn_saturation=rfn)
+    stack_ohm = max(stack_ohms(rfp), stack_ohms(rfn))
+    assert figures["stack_ohm"] == pytest.approx(stack_ohm, rel=1e-4)
+    assert figures["xp_drift_mv"] == pytest.approx(7e-18 * stack_ohm * 1e3, rel=1e-4)
+    assert figures["sense_ohm"] == pytest.approx(stack_ohms() / 2, rel=1e-4)
+
+
+@pytest.mark.parametrize("rsp, rsn", [(26e-9, 52e-9), (52e-9, 26e-9), (13e-9, 13e-9)])
+def test_sense_stacks_in_parallel(measure, rsp, rsn):
+    figures = measure(DECK, CIRCUIT, hold_xp="7e-18", hold_cms="5e-18", rsp_saturation=rsp, rsn_saturation=rsn)
+    sense_ohm = parallel(stack_ohms(rsp), stack_ohms(rsn))
+    assert figures["sense_ohm"] == pytest.approx(sense_ohm, rel=1e-4)
+    assert figures["cm_drift_mv"] == pytest.approx(5e-18 * sense_ohm * 1e3, rel=1e-4)
+    assert figures["stack_ohm"] == pytest.approx(stack_ohms(), rel=1e-4)
+
+
+def test_channel_conduction_counted(measure):
+    figures = measure(DECK, CIRCUIT, gate_level=3, hold_xp="7e-18", hold_cms="5e-18")
+    assert figures["stack_ohm"] < stack_ohms() / 100
+    assert figures["sense_ohm"] < stack_ohms() / 200
+    assert figures["xp_drift_mv"] == pytest.approx(7e-18 * figures["stack_ohm"] * 1e3, rel=1e-5)
+
+
+def test_stack_apart_from_the_corner(measure):
+    figures = measure(DECK, CIRCUIT, corner_res="5e16", corner_cap="4f", hold_xp="7e-18", hold_cms="5e-18")
+    assert figures["hp_hz"] == pytest.approx(swept_crossing(CORNER_HZ / 2), rel=1e-5)
+    assert figures["stack_ohm"] == pytest.approx(stack_ohms(), rel=1e-4)
 
 
 def test_op_levels_echoed(measure):
@@ -79,8 +131,8 @@ def test_fold_and_tail_margins(measure, levels, fold_mv, tail_mv):
 
 def test_corner_below_sweep_fails(measure):
     figures = measure(DECK, CIRCUIT, corner_res="1e21", hold_xp="1e-18", hold_cms="1e-18")
-    for name in ["hp_hz", "stack_ohm", "xp_drift_mv", "cm_drift_mv"]:
-        assert figures.failed(name)
+    assert figures.failed("hp_hz")
+    assert figures.number("hp_hz") is None
 
 
 @pytest.mark.parametrize("element, line, names", [
@@ -94,6 +146,14 @@ def test_missing_input_fails(measure, element, line, names):
     figures = measure(DECK, CIRCUIT, replace={element: line})
     for name in names:
         assert figures.failed(name)
+
+
+@pytest.mark.parametrize("element", ["xrfp_0a", "xrfn_3b", "xrsp_2a", "xrsn_1b"])
+def test_missing_stack_element_fails(measure, element):
+    figures = measure(DECK, CIRCUIT, hold_xp="7e-18", hold_cms="5e-18", replace={element: ""})
+    for name in ["stack_ohm", "sense_ohm", "xp_drift_mv", "cm_drift_mv"]:
+        assert figures.failed(name)
+        assert figures.number(name) is None
 
 
 # gmin bench, 1e-19 and then 1e-21 across the stand-in's two diodes
@@ -135,3 +195,13 @@ def test_gmin_shift_of_a_negative_node(measure):
 def test_gmin_bad_input_fails(measure, parameters, replace):
     figures = measure("benches/gmin.sp", "measure_gmin.sp", replace=replace, **parameters)
     assert figures.failed("gmin_shift_pct")
+
+
+def test_stacks_are_the_netlists():
+    netlist = (ROOT / "spice" / "raife_input.spice").read_text()
+    elements = {line.split()[0].lower() for line in netlist.splitlines()
+                if line.startswith(("Xrfp_", "Xrfn_", "Xrsp_", "Xrsn_"))}
+    deck = (ROOT / DECK).read_text()
+    stacks = re.search(r"(?m)^foreach stack (.+)$", deck).group(1).split()
+    positions = re.search(r"(?m)^  foreach element (.+)$", deck).group(1).split()
+    assert elements and {f"x{stack}_{position}" for stack in stacks for position in positions} == elements

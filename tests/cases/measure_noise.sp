@@ -1,4 +1,4 @@
-* Stand-in for the noise bench, known resistances behind a known input capacitor and an ideal gain of 100, with known stacks and held currents
+* Stand-in for the noise bench, known resistances behind a known input capacitor and an ideal gain of 100, with known stacks, held currents and reset tees
 
 .include tests/cases/standin_op.spice
 .param xp_level=0.85 xn_level=0.85 temperature=27
@@ -15,8 +15,16 @@
 msky130_fd_pr__pfet_01v8 d gate s s standin_element w=10u l=0.15u ad={saturation} pd=10u ps=10u nrd={2 * squares} nrs=0 m={multiplier}
 .ends element
 
+* The inner device of a reset tee hangs from xp or xn with its drain and body left floating, so
+* that it conducts nothing at AC and only its op figures count. Its source junction is the given
+* saturation current and its drain junction four times that, which the deck must leave out.
+.subckt tee_inner s gate saturation=26n
+msky130_fd_pr__pfet_01v8_lvt d gate s b standin_element w=10u l=0.15u as={saturation} ad={4 * saturation} ps=10u pd=10u nrs=0 nrd=0
+.ends tee_inner
+
 .param first_squares=5 first_multiplier=1 element_squares=5 other_res=4e6 xp_saturation=26n xn_saturation=26n
-.subckt input_chain in out gate
+.param switch_xp_saturation=2.6n switch_xn_saturation=2.6n
+.subckt input_chain in out gate inn gaten
 xrfp_0a in n1 gate element squares={first_squares} multiplier={first_multiplier} saturation={xp_saturation}
 xrfp_0b n1 n2 gate element squares={element_squares} saturation={xp_saturation}
 xrfp_1a n2 n3 gate element squares={element_squares} saturation={xp_saturation}
@@ -34,6 +42,8 @@ xrfn_2b n13 n14 gate element squares={element_squares} saturation={xn_saturation
 xrfn_3a n14 n15 gate element squares={element_squares} saturation={xn_saturation}
 xrfn_3b n15 n16 gate element squares={element_squares} saturation={xn_saturation}
 ROTHER n16 out {other_res}
+xswp_b in gate tee_inner saturation={switch_xp_saturation}
+xswn_b inn gaten tee_inner saturation={switch_xn_saturation}
 .ends input_chain
 
 * input capacitors, xp behind the input and xn behind an AC ground
@@ -50,7 +60,8 @@ VXN xn_bias 0 {xn_level}
 LXN xn xn_bias 1e24
 .param gate_level=-5
 VGATE gate xp {gate_level}
-XIN xp chain gate input_chain
+VGATEN gaten xn {gate_level}
+XIN xp chain gate xn gaten input_chain
 EOUTP outp 0 chain xn 50
 EOUTN outn 0 chain xn -50
 
@@ -61,7 +72,7 @@ LH_rfp_xp hxp 0 1
 IHXN 0 hxn {hold_xn}
 LH_rfn_xn hxn 0 1
 
-* the bench's own stack and held-current sources, as in the deck
+* the bench's own stack, held-current and tee sources, as in the deck
 VSTACKP stackp 0 0
 RSTACKP stackp 0 1
 FSTACKP outn xp VSTACKP 0
@@ -75,3 +86,9 @@ VHELDN heldn 0 0
 RHELDN heldn 0 1
 FHELDN outp xn VHELDN 0
 BTEMP temperature 0 V=temper
+VSWITCHP switchp 0 0
+RSWITCHP switchp 0 1
+FSWITCHP vcm xp VSWITCHP 0
+VSWITCHN switchn 0 0
+RSWITCHN switchn 0 1
+FSWITCHN vcm xn VSWITCHN 0

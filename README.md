@@ -76,7 +76,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70
 
 The wide-swing bias leaves the folding sinks 128 mV above V_DS,sat at ss, 0 C, 1.62 V on the extracted core (`fold_margin_mv` from the op of the ac bench), against the 50 mV that the specification asks for.
 
-The noise figure is ngspice's .noise of the whole front end, with two sources added that the kit's models leave out. The pfet_01v8 elements of the feedback stacks sit at V_DS = 0, where the model makes almost no noise, so the noise bench adds each stack's 4kT/R and the shot noise of the current held at xp and xn as current sources across the stacks, sized from the op. Together they are 0.81 uVrms at ff and fhl, which raises the total there from 5.13 to 5.20 uVrms, and less than 0.07 uVrms at the other corners. They make up nearly all of the pseudo-resistors' share that the row noise_pseudo judges (`signoff sim signoff/raife.toml noise`, extracted core). The junctions of the reset switches on xp and xn are silent in the same way and are not counted. Counted alike, they would be about 1.5 uVrms at ff and fhl. The note on pseudo-resistor noise has the details.
+The noise figure is ngspice's .noise of the whole front end, with three sources added that the kit's models leave out. The pfet_01v8 elements of the feedback stacks sit at V_DS = 0, where the model makes almost no noise, so the noise bench adds each stack's 4kT/R and the shot noise of the current held at xp and xn as current sources across the stacks, sized from the op. Together they are 0.81 uVrms at ff and fhl and less than 0.07 uVrms at the other corners, and they make up nearly all of the pseudo-resistors' share that the row noise_pseudo judges. The inner devices of the reset tees on xp and xn are silent at zero bias in the same way, so the bench adds their 4kT G too, from the junction and channel conductance in the op. They are 1.46 uVrms at ff, 1.57 uVrms at fhl and 0.12 uVrms at tt, and they count in the total but not in the pseudo-resistors' share. With all three the total at ff and fhl rises from 5.13 and 5.14 to 5.40 and 5.43 uVrms (`signoff sim signoff/raife.toml noise`, extracted core). The note on pseudo-resistor and reset tee noise has the details.
 
 Over 10 fixed mismatch seeds at tt the wake ends with the differential output within 2.3 mV and the output common mode within 6.7 mV of vcm, at cnt = 0 and 15 (extracted, rows `wake_seeds_dm` and `wake_seeds_cm`). Runs outside CI (the crossings of the supply and temperature ranges, THD against swing, and 30 wake seeds at ss) are recorded in [doc/crossings.md](doc/crossings.md).
 
