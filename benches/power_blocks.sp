@@ -31,7 +31,7 @@ XEN sn eln bench_electrode
 XIN elp eln xp xn outp outn cms amp_rst cm_rst bias_en vcm vdd_input 0 raife_input
 XOTA xp xn outp outn fn fp tail vbp vbpc vbn vbnc vbt vcmfb vdd_ota 0 raife_ota
 XBIAS iref bias_en vbp vbpc vbn vbnc vbt vbcm vdd_bias 0 raife_bias
-XCMFB cms vcm vbcm vbp bias_en vcmfb vdd_cmfb 0 raife_cmfb
+XCMFB cms vcm vbcm bias_en vcmfb vdd_cmfb 0 raife_cmfb
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 

@@ -9,6 +9,6 @@
 * fn, fp and tail are named here, so that benches find them on the extracted core too
 XOTA xp xn outp outn fn fp tail vbp vbpc vbn vbnc vbt vcmfb vdda vss raife_ota
 XBIAS iref bias_en vbp vbpc vbn vbnc vbt vbcm vdda vss raife_bias
-XCMFB cms vcm vbcm vbp bias_en vcmfb vdda vss raife_cmfb
+XCMFB cms vcm vbcm bias_en vcmfb vdda vss raife_cmfb
 
 .ends raife_core
