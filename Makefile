@@ -50,9 +50,9 @@ demo: seq
 	$(SIGNOFF) sim signoff/raife.toml top --corner tt
 
 # Longer runs outside CI, recorded in doc/crossings.md
-CROSSINGS := shc,ss_rc_low,ff_rc_high,fs,sf
+CROSSINGS := shc,ss_rc_low,ff_rc_high,fs,sf,fsc,sfhl,sfhh,fshl,fshh
 crossings: seq layout
-	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml ac noise stb gmin startup pd --corner $(CROSSINGS) --samples 0 --out build/crossings/raife
+	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml ac noise stb gmin startup pd thd --corner $(CROSSINGS) --samples 0 --out build/crossings/raife
 	$(SIGNOFF) sim signoff/crossings/raife_crossings.toml wake --corner $(CROSSINGS) --at cnt=0 --samples 0 --out build/crossings/wake
 	$(SIGNOFF) sim signoff/crossings/raife_core_crossings.toml core_gain --corner $(CROSSINGS) --out build/crossings/core
 
@@ -62,10 +62,10 @@ thd-sweep: seq layout
 	-$(SIGNOFF) sim signoff/raife.toml thd --corner ss,fhl --at tone=$(TONES) --out build/thd_sweep
 
 wake-mismatch: seq layout
-	$(SIGNOFF) sim signoff/raife.toml wake --corner ss --at cnt=0,15 --samples 30 --out build/wake_mismatch
+	$(SIGNOFF) sim signoff/raife.toml wake --corner ss,sfc --at cnt=0,15 --samples 30 --out build/wake_mismatch
 
 # A 10 s synthetic ECG record through the model, with its figures from the model bench at each corner
-ECG_CORNERS := tt,ss,ff,fhl
+ECG_CORNERS := tt,ss,ff,fhl,sfc
 ecg: seq layout
 	$(SIGNOFF) sim signoff/raife.toml model --corner $(ECG_CORNERS) --out build/ecg/model
 	$(PYTHON) tests/cases/ecg_record.py build/ecg/ecg_10s.dat
@@ -82,9 +82,9 @@ power-blocks: seq layout
 # make thd-sweep run first)
 DATASHEET_BENCHES := ac wake top thd power pd noise stb cmrr gmin startup model icmr
 datasheet: seq layout
-	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --samples 0 --out build/ds_ext
-	$(SIGNOFF) sim signoff/raife.toml wake cmrr --corner tt --out build/ds_seeds
-	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl --schematic --samples 0 --out build/ds_sch
+	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl,sfc --samples 0 --out build/ds_ext
+	$(SIGNOFF) sim signoff/raife.toml wake cmrr --corner tt,sfc --out build/ds_seeds
+	$(SIGNOFF) sim signoff/raife.toml $(DATASHEET_BENCHES) --corner tt,ss,ff,fhl,sfc --schematic --samples 0 --out build/ds_sch
 	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec build/ds_seeds/spec \
 	  --schematic build/ds_sch/spec --model build/ecg/model/spec/model --datasheet doc/datasheet.md
 	$(PYTHON) scripts/datasheet_table.py --extracted build/ds_ext/spec build/ds_seeds/spec \

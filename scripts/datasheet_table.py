@@ -10,7 +10,7 @@ import re
 import sys
 import tomllib
 
-CORNERS = ["tt", "ss", "ff", "fhl"]
+CORNERS = ["tt", "ss", "ff", "fhl", "sfc"]
 BEGIN = "<!-- rows: begin -->"
 END = "<!-- rows: end -->"
 
@@ -105,7 +105,7 @@ def limit(row):
 
 
 def table(rows, extracted, schematic, models):
-    lines = ["| Row | Figure | Limit | tt | ss | ff | fhl |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Figure | Limit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
         name = row["name"]
         # a row with seeds shows only its seeds, and a row without them only nominal runs

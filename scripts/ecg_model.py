@@ -98,7 +98,7 @@ def run(corner_folder, record, out_folder, binary, seed):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", required=True, help="folder of the model bench's runs, one folder per corner")
-    parser.add_argument("--corners", default="tt,ss,ff,fhl")
+    parser.add_argument("--corners", default="tt,ss,ff,fhl,sfc")
     parser.add_argument("--record", required=True, help="lines of time, elp and eln")
     parser.add_argument("--out", required=True)
     parser.add_argument("--seed", type=int, default=1)

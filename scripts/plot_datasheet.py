@@ -19,8 +19,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from waveform import read_wrdata  # noqa: E402
 
-CORNERS = ["tt", "ss", "ff", "fhl"]
-STYLE = {"tt": "k-", "ss": "b--", "ff": "r-.", "fhl": "m:"}
+CORNERS = ["tt", "ss", "ff", "fhl", "sfc"]
+STYLE = {"tt": "k-", "ss": "b--", "ff": "r-.", "fhl": "m:", "sfc": "g--"}
 SIZE = (6.4, 3.6)
 DPI = 90
 

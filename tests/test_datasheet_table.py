@@ -23,11 +23,11 @@ def test_table(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = text.splitlines()
     assert "old" not in lines and lines[-1] == "After."
-    assert "| gain | ac.gain_db | 39 to 41 dB | 39.90 (39.95) | 39.91 (39.92) |  |  |" in lines
+    assert "| gain | ac.gain_db | 39 to 41 dB | 39.90 (39.95) | 39.91 (39.92) |  |  |  |" in lines
     # every seed's value, whichever order they come in, and not the nominal run at ss
-    assert "| cmrr | cmrr.cmrr_db, 30 seeds | at least 55 dB | 69.40 to 81.20 (66.00 to 90.10) |  |  |  |" in lines
-    assert "| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.70 (43.60) |  |  |  |" in lines
-    assert "| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.70 |  |  |  |" in lines
+    assert "| cmrr | cmrr.cmrr_db, 30 seeds | at least 55 dB | 69.40 to 81.20 (66.00 to 90.10) |  |  |  |  |" in lines
+    assert "| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.70 (43.60) |  |  |  |  |" in lines
+    assert "| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.70 |  |  |  |  |" in lines
 
 
 @pytest.mark.parametrize("extracted, text, message", [
