@@ -16,6 +16,10 @@ We tried vint precharged to vcm in power-down, one capacitor instead of two, no 
 
 If the random part of the error came from the small 1/4 mirror units, 2/8 units would halve it. With them pm_cm fell to 51 degrees, and six divider units on cms brought it back to 67 to 69 degrees. The op's output CM over 10 seeds at tt then spread from -1.6 to +6.0 mV, against -3.2 to +4.5 mV before, so these units are not the main source.
 
+## Where the random part comes from
+
+To see which devices set the spread, a 1 mV source was put in series with each gate of the OTA, the bias and the CMFB in turn, and the op gave the output CM's shift (schematic, tt). Weighted by a Pelgrom sigma of 5 mV um over the square root of the gate area, the largest terms are the tail replica in the bias (XMTD, 3.9 mV of CM per mV, 1.4 mV) and the sink unit under it (XMTN, 1.3 mV), then the vbcm diode and the CMFB tail (0.9 mV each) and the CMFB pair (0.6 mV a device). The root sum is 3.2 mV, close to the 2.8 mV that the seeds show. The tail replica sets 6 uA through a 4:1 copy, so 1 mV on it moves the tail by about 120 nA, and the loop's 13 uS a side turns that into about 4 mV. More DC gain in the loop divides every term but the CMFB pair's own offset.
+
 ## Where the design stands
 
 The lower common mode of the input headroom fix removed the largest static error, the tail running short at sfc. On a matched part the extracted core's op now puts the output CM 0.08, -0.21, 0.57, 0.25 and -2.17 mV from vcm at tt, ss, ff, fhl and sfc. Over 10 seeds the spread is -3.2 to +4.5 mV at tt and -5.4 to +1.8 mV at sfc. The next attempt would give the integrator a reset-mode crossover of its own, for example by holding it until the dip has passed, or by a longer fixed wait in the sequencer.
