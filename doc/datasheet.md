@@ -10,7 +10,7 @@ The figures below come from ngspice runs through the sign-off command on the kit
 |---|---|---|
 | elp, eln | input | Electrode inputs, AC-coupled through 20 pF each |
 | outp, outn | output | Differential output, common mode at vcm, for 0.5 pF each |
-| vcm | input | Output common-mode reference, 0.85 V, kept on in power-down |
+| vcm | input | Output common-mode reference, 0.8 V, kept on in power-down |
 | iref | input | 1.5 uA reference current sourced into the pin, blocked in power-down |
 | clk | input | 1 MHz sequencer clock; it may stop once ready is high and in power-down |
 | rst_n | input | Sequencer reset, active low, asynchronous |
@@ -29,17 +29,17 @@ The transistor-level top is the subcircuit `raife_afe` in `spice/raife_afe.spice
 |---|---|
 | vdda, vddd | 1.62 to 1.98 V, equal |
 | Temperature | 0 to 70 C |
-| vcm | 0.85 V, driven through 1 kohm in the testbenches |
+| vcm | 0.8 V, driven through 1 kohm in the testbenches |
 | iref | 1.5 uA from a PMOS mirror with real compliance |
 | Load | 0.5 pF on each output |
 | Electrodes | 51 kohm in parallel with 47 nF each, 300 mV differential offset |
 | Clock | 1 MHz, edges of at most 1.2 ns for the sequencer's timing (the testbenches drive 5 ns edges through 1 kohm) |
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C) and fhl (ff devices, 1.62 V, 70 C, low R and C), which is the hot end at low supply where switch leakage and output headroom are worst.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C) fhl (ff devices, 1.62 V, 70 C, low R and C), which is the hot end at low supply where switch leakage and output headroom are worst, and sfc (sf devices, 1.62 V, 0 C, nominal R and C), where the slow PMOS input pair and its tail have least headroom.
 
 ## Characteristics
 
-Each cell gives the figure on the extracted core, the schematic figure in parentheses, and the model's figure in brackets where the model has one. `make datasheet` makes the table on the sources of this commit. The extracted figures come from `signoff sim signoff/raife.toml ac wake top thd power pd noise stb cmrr gmin startup model icmr --corner tt,ss,ff,fhl --samples 0 --out build/ds_ext` and, for the rows with seeds, from `signoff sim signoff/raife.toml wake cmrr --corner tt --out build/ds_seeds`. The schematic figures come from the first command with `--schematic`, and the model's from `make ecg`. Rows with seeds run at tt only, on the extracted core, and give the range over every seed.
+Each cell gives the figure on the extracted core, the schematic figure in parentheses, and the model's figure in brackets where the model has one. `make datasheet` makes the table on the sources of this commit. The extracted figures come from `signoff sim signoff/raife.toml ac wake top thd power pd noise stb cmrr gmin startup model icmr --corner tt,ss,ff,fhl,sfc --samples 0 --out build/ds_ext` and, for the rows with seeds, from `signoff sim signoff/raife.toml wake cmrr --corner tt,sfc --out build/ds_seeds`. The schematic figures come from the first command with `--schematic`, and the model's from `make ecg`. Rows with seeds run at tt and, where the row says so, at sfc, on the extracted core, and give the range over every seed.
 
 <!-- rows: begin -->
 | Row | Figure | Limit | tt | ss | ff | fhl |
@@ -90,16 +90,17 @@ The noise rows are ngspice's .noise with each feedback stack's 4kT/R and the sho
 
 ## Input common-mode range
 
-In operation the OTA's inputs sit at the output common mode, which the CMFB loop holds at vcm. The icmr bench drives both OTA inputs from one source, lets the CMFB loop hold the outputs at vcm through a resistive sense of their common mode, and sweeps the inputs from 0 to 1.9 V to find where the tail, an input device or a folding sink leaves saturation (extracted core, `build/ds_ext`).
+In operation the OTA's inputs sit at the output common mode, which the CMFB loop holds at vcm. The icmr bench drives both OTA inputs from one source, lets the CMFB loop hold the outputs at vcm through a resistive sense of their common mode, and sweeps the inputs from 0 to 1.9 V to find where the tail, an input device or a folding sink leaves saturation.
 
 | Corner | Lower limit | Upper limit (tail) | vcm |
 |---|---|---|---|
-| tt | 0 V (pair and sinks stay saturated) | 1.24 V | 0.85 V |
-| ss | 0 V (pair and sinks stay saturated) | 0.93 V | 0.85 V |
-| ff | 0.11 V | 1.58 V | 0.85 V |
-| fhl | 0.11 V | 1.22 V | 0.85 V |
+| tt | 0 V (pair and sinks stay saturated) | 1.24 V | 0.8 V |
+| ss | 0 V (pair and sinks stay saturated) | 0.93 V | 0.8 V |
+| ff | 0.11 V | 1.58 V | 0.8 V |
+| fhl | 0.11 V | 1.22 V | 0.8 V |
+| sfc | 0 V (pair and sinks stay saturated) | 0.87 V | 0.8 V |
 
-vcm sits inside this range at every corner. At ss, 0 C, 1.62 V only 80 mV are left above it, the same edge that the tail_margin row guards (76 mV above V_SD,sat in the ac bench's op).
+vcm sits inside this range at every corner. At sf, 0 C, 1.62 V 73 mV are left above it, the same edge that the tail_margin row guards (72 mV above V_SD,sat in the ac bench's op). The output common mode was lowered from 0.85 V to 0.8 V for this corner, where 0.85 V left only 23 mV (note on the input headroom at sf, 0 C). These limits are from `signoff sim signoff/raife.toml icmr --corner tt,ss,ff,fhl,sfc --samples 0` on the extracted core.
 
 ## Power
 
