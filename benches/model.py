@@ -227,7 +227,7 @@ def simulate(binary, figures, plusargs, folder):
 
 
 def wake_time(path):
-    return dict(wake.measure(path))["wake_us"]
+    return dict(wake.wake_figures(read_wrdata(path)))["wake_us"]
 
 
 def measure():

@@ -1,4 +1,5 @@
-"""Wake-up time of the front end, from enable to settled differential and common-mode output."""
+"""Wake-up time of the front end, from enable to settled differential and common-mode output,
+and the settling of the analog outputs against the sequencer's edges."""
 
 import numpy as np
 
@@ -10,60 +11,133 @@ MIN_RECORD = 200e-6
 
 def band_entry(time, error, name):
     """Time after which |error| stays within BAND to the end of the record."""
+    return settle_time(time, error, time[0], name)
+
+
+def settle_time(time, error, start, name):
+    """Last entry of |error| into BAND at or after start, or start if it never leaves the band."""
     outside = np.abs(error) > BAND
     if outside[-1]:
         raise MeasureError(f"{name} error {error[-1] * 1e3:.3g} mV is outside +/-10 mV at the end of the record")
-    if not outside.any():
-        return time[0]
+    late = np.nonzero(outside & (time >= start))[0]
+    if len(late) == 0:
+        return start
 
-    last = np.nonzero(outside)[0][-1]
+    last = late[-1]
     level = BAND if error[last] > 0 else -BAND
     t0, t1 = time[last], time[last + 1]
     v0, v1 = error[last], error[last + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def measure(path):
-    record = read_wrdata(path)
+def first_edge(time, values, name, rising, after):
+    if values.max() <= 0:
+        raise MeasureError(f"{name} is never high")
+    edges = crossings(time, values, 0.5 * values.max(), rising)
+    edges = edges[edges >= after]
+    if len(edges) == 0:
+        raise MeasureError(f"{name} never {'rises' if rising else 'falls'} after {after * 1e6:.4g} us")
+    return edges[0]
+
+
+def clock_period(time, clock, start, stop):
+    """Mean period of the rising clock edges from start to stop, which must be even."""
+    if clock.max() <= 0:
+        raise MeasureError("clk is never high")
+    edges = crossings(time, clock, 0.5 * clock.max(), rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising clk edges from bias_en to cm_rst, at least 3 needed")
+    spacing = np.diff(edges)
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if np.max(np.abs(spacing - period)) > 0.01 * period:
+        raise MeasureError(f"clk period varies from {spacing.min() * 1e6:.4g} to {spacing.max() * 1e6:.4g} us")
+    return period
+
+
+def release_edges(record):
+    """Rise of en and the first fall of amp_rst after it."""
     time = record.time
-    enable = record.column("v(en)")
-    reset = record.column("v(amp_rst)")
+    t_en = first_edge(time, record.column("v(en)"), "en", rising=True, after=time[0])
+    if time[-1] - t_en < MIN_RECORD:
+        raise MeasureError(f"record ends {(time[-1] - t_en) * 1e6:.4g} us after en, "
+                           f"{MIN_RECORD * 1e6:.4g} us needed")
+    t_release = first_edge(time, record.column("v(amp_rst)"), "amp_rst", rising=False, after=t_en)
+    return t_en, t_release
+
+
+def output_errors(record):
     outp = record.column("v(outp)")
     outn = record.column("v(outn)")
-    vcm = record.column("v(vcm)")
+    return outp - outn, 0.5 * (outp + outn) - record.column("v(vcm)")
 
-    # enable and amplifier release
-    if enable.max() <= 0:
-        raise MeasureError("en is never high")
-    rises = crossings(time, enable, 0.5 * enable.max(), rising=True)
-    if len(rises) == 0:
-        raise MeasureError("en never rises")
-    t_en = rises[0]
 
-    if time[-1] - t_en < MIN_RECORD:
-        raise MeasureError(f"record ends {(time[-1] - t_en) * 1e6:.4g} us after en, 200 us needed")
-
-    if reset.max() <= 0:
-        raise MeasureError("amp_rst is never high")
-    falls = crossings(time, reset, 0.5 * reset.max(), rising=False)
-    falls = falls[falls >= t_en]
-    if len(falls) == 0:
-        raise MeasureError("amp_rst never falls after en rises")
-    t_rel = falls[0]
-
-    # settling of both output errors
-    differential = outp - outn
-    common = 0.5 * (outp + outn) - vcm
+def wake_figures(record):
+    """Wake time and final errors, from en, amp_rst and the outputs alone, which is all that
+    the model's records carry."""
+    time = record.time
+    t_en, t_release = release_edges(record)
+    differential, common = output_errors(record)
     t_settle = max(band_entry(time, differential, "differential"),
                    band_entry(time, common, "common-mode"),
-                   t_rel)
+                   t_release)
 
     return [
         ("wake_us", (t_settle - t_en) * 1e6),
-        ("release_us", (t_rel - t_en) * 1e6),
+        ("release_us", (t_release - t_en) * 1e6),
         ("dm_final_mv", differential[-1] * 1e3),
         ("cm_final_mv", common[-1] * 1e3),
     ]
+
+
+def cm_settled(time, common, t_bias, t_release):
+    """Start of the stretch inside the band that holds the cm_rst release: the last entry
+    before it, or the first one after it when the CM is still outside then."""
+    outside = np.abs(common) > BAND
+    inside_at_release = abs(np.interp(t_release, time, common)) <= BAND
+    if inside_at_release:
+        before = np.nonzero(outside & (time >= t_bias) & (time < t_release))[0]
+        if len(before) == 0:
+            return t_bias
+        index = before[-1]
+    else:
+        after = np.nonzero(~outside & (time > t_release))[0]
+        if len(after) == 0:
+            raise MeasureError("the output CM never enters its band after cm_rst falls")
+        index = after[0] - 1
+
+    level = BAND if common[index] > 0 else -BAND
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = common[index], common[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def settling_figures(record):
+    """Analog settling from the sequencer's own edges, with no floor at the amp_rst release."""
+    time = record.time
+    t_en, t_release = release_edges(record)
+    differential, common = output_errors(record)
+    t_bias = first_edge(time, record.column("v(bias_en)"), "bias_en", rising=True, after=t_en)
+    t_cm_release = first_edge(time, record.column("v(cm_rst)"), "cm_rst", rising=False, after=t_bias)
+
+    # The CM's own settling ends with the cm_rst release. The amp_rst release kicks the CM
+    # out of its band again for a fraction of a nanosecond, which wake_us already covers.
+    t_cm = cm_settled(time, common, t_bias, t_cm_release)
+    t_dm = settle_time(time, differential, t_release, "differential")
+
+    # The cycle is read from the clk edges that the count runs on, never taken as 1 us.
+    period = clock_period(time, record.column("v(clk)"), t_bias, t_cm_release)
+
+    return [
+        ("cm_settle_us", (t_cm - t_bias) * 1e6),
+        ("dm_settle_us", (t_dm - t_release) * 1e6),
+        ("cm_margin_cycles", (t_cm_release - t_cm) / period),
+    ]
+
+
+def measure(path):
+    record = read_wrdata(path)
+    return wake_figures(record) + settling_figures(record)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,9 @@ tran 0.1u 250u
 let en = v(xbench.en)
 let amp_rst = v(xbench.xdut.amp_rst)
 let cm_rst = v(xbench.xdut.cm_rst)
-wrdata wake.dat en amp_rst v(outp) v(outn) v(vcm) v(xbench.xdut.cms) cm_rst
+let bias_en = v(xbench.xdut.bias_en)
+let clk = v(xbench.clk)
+wrdata wake.dat en amp_rst v(outp) v(outn) v(vcm) v(xbench.xdut.cms) cm_rst bias_en clk
 .endc
 
 .end

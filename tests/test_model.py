@@ -209,7 +209,7 @@ def test_model_wake(tmp_path):
 
     sys.path.insert(0, str(ROOT / "benches"))
     import wake
-    figures = dict(wake.measure(record))
+    figures = dict(wake.wake_figures(read_wrdata(record)))
     assert figures["wake_us"] == pytest.approx(43.7, abs=0.05)
 
 
