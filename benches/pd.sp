@@ -9,11 +9,12 @@ VBENCH vbench 0 PWL(0 0 2u {vdd})
 VEN en_source 0 0
 VSP sp 0 1.0
 VSN sn 0 0.7
-XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count=15
+XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count=15 awake=0
 
 .control
 * no transient operating point, which would hide an op that Newton cannot reach
 optran 1 1 1 0 10u 0
+save i(vdda) i(vddd) i(v.xbench.xiref.vsense)
 tran 0.1u 150u
 
 * after the clock has stopped

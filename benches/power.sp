@@ -14,7 +14,9 @@ XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count=15
 .control
 * no transient operating point, which would hide an op that Newton cannot reach
 optran 1 1 1 0 10u 0
-tran 0.1u 300u
+save i(vdda) i(vddd) i(v.xbench.xiref.vsense) v(vdda) v(vddd)
+* the clock stops at 72 us, long before the window
+tran 0.1u 300u 0 1u
 meas tran analog_a avg i(vdda) from=150u to=300u
 meas tran logic_a avg i(vddd) from=150u to=300u
 meas tran iref_a avg i(v.xbench.xiref.vsense) from=150u to=300u

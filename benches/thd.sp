@@ -20,6 +20,7 @@ XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count=0
 optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
+save v(outp) v(outn) v(vcm)
 tran 1u 15.1m 0 10u
 wrdata thd.dat v(outp) v(outn) v(vcm)
 .endc

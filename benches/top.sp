@@ -16,6 +16,7 @@ XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count=0
 .control
 * no transient operating point, which would hide an op that Newton cannot reach
 optran 1 1 1 0 10u 0
+save v(outp) v(outn)
 tran 1u 15.1m 0 10u
 
 * fundamental of the last two periods, by quadrature

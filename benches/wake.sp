@@ -16,7 +16,11 @@ XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count={cnt}
 optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 250u
+save v(xbench.en) v(xbench.xdut.amp_rst) v(xbench.xdut.cm_rst) v(xbench.xdut.bias_en) v(xbench.clk)
+save v(outp) v(outn) v(vcm) v(xbench.xdut.cms)
+* The clock's breakpoints hold the step short while the sequencer counts. Once it stops only the
+* analog settles, and a 1 us step limit is enough.
+tran 0.1u 250u 0 1u
 let en = v(xbench.en)
 let amp_rst = v(xbench.xdut.amp_rst)
 let cm_rst = v(xbench.xdut.cm_rst)

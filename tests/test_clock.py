@@ -1,0 +1,63 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+from waveform import crossings, read_wrdata  # noqa: E402
+
+DECK = """* bench clock alone
+.include {root}/benches/fixture.spice
+XCLK clk 0 bench_clock high=1.8 coarse={coarse} fine={fine}
+RLOAD clk 0 1meg
+.options num_threads=1
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 100u 0 1u
+wrdata clock.dat v(clk)
+.endc
+.end
+"""
+
+
+def run_clock(tmp_path, coarse, fine):
+    (tmp_path / "clock.sp").write_text(DECK.format(root=ROOT, coarse=coarse, fine=fine))
+    subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    record = read_wrdata(tmp_path / "clock.dat")
+    return record.time, record.column("v(clk)")
+
+
+def points_on(time, edges, width=5e-9):
+    return np.array([np.count_nonzero((time > edge) & (time < edge + width)) for edge in edges])
+
+
+@pytest.mark.parametrize("coarse, fine", [(10, 46), (10, 61), (71, 1)])
+def test_cycles_then_stop(tmp_path, coarse, fine):
+    time, clock = run_clock(tmp_path, coarse, fine)
+    cycles = coarse + fine
+
+    # 5 ns edges crossing mid-supply 2.5 ns in, every 1 us from 1 us, then low. ngspice can step
+    # over the corners of a plain edge, which moves its sampled crossing by a few tens of ns.
+    rises = crossings(time, clock, 0.9, rising=True)
+    falls = crossings(time, clock, 0.9, rising=False)
+    assert rises == pytest.approx(1.0025e-6 + 1e-6 * np.arange(cycles), abs=50e-9)
+    assert falls == pytest.approx(1.5025e-6 + 1e-6 * np.arange(cycles), abs=50e-9)
+    assert rises[coarse:] == pytest.approx(1.0025e-6 + 1e-6 * np.arange(coarse, cycles), abs=1e-12)
+    assert clock.max() == pytest.approx(1.8, abs=1e-9)
+    assert np.all(np.abs(clock[time > (cycles + 1) * 1e-6]) < 1e-9)
+
+
+def test_breakpoints_on_fine_rising_edges(tmp_path):
+    time, _ = run_clock(tmp_path, 10, 46)
+    starts = 1e-6 + 1e-6 * np.arange(56)
+    rising = points_on(time, starts)
+    falling = points_on(time, starts + 500e-9)
+
+    # a point at least every 0.25 ns on the fine rising edges only
+    assert np.all(rising[10:] >= 20)
+    assert np.all(rising[:10] < 10)
+    assert np.all(falling < 10)
