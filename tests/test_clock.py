@@ -51,13 +51,14 @@ def test_cycles_then_stop(tmp_path, coarse, fine):
     assert np.all(np.abs(clock[time > (cycles + 1) * 1e-6]) < 1e-9)
 
 
-def test_breakpoints_on_fine_rising_edges(tmp_path):
+def test_breakpoints_on_fine_edges(tmp_path):
     time, _ = run_clock(tmp_path, 10, 46)
     starts = 1e-6 + 1e-6 * np.arange(56)
     rising = points_on(time, starts)
     falling = points_on(time, starts + 500e-9)
 
-    # a point at least every 0.25 ns on the fine rising edges only
+    # a point at least every 0.25 ns on both edges of the fine cycles only
     assert np.all(rising[10:] >= 20)
+    assert np.all(falling[10:] >= 20)
     assert np.all(rising[:10] < 10)
-    assert np.all(falling < 10)
+    assert np.all(falling[:10] < 10)
