@@ -27,34 +27,29 @@ RD source pin 1k noisy=0
 .ends bench_drive
 
 * 1 MHz clock from 1 us: coarse cycles, then fine ones, then low, as the SoC gates it once ready is high
-* Each 5 ns edge of a fine cycle is the sum of 20 staggered 0.25 ns steps. Their corners put a
-* breakpoint every 0.25 ns along the edge, because ngspice otherwise steps through the flops'
-* latching in about 1 ns and the sequencer miscounts at ss and ff. The falling edges need them too,
-* because the slave latches close there. A coarse cycle has the same waveform with breakpoints at the
-* ends of its edges only, so it must come where every flop is held clear. The last PULSE argument is
-* the pulse count, and 0 would mean for ever, so both counts must be at least 1.
+* Each 5 ns edge of a fine cycle is a 1 ns ramp, twelve staggered 0.25 ns steps and another 1 ns ramp.
+* The corners of the steps put a breakpoint every 0.25 ns from 1 ns to 4 ns into the edge, where the
+* sequencer's clock buffer switches and its latches open and close. Without them ngspice can step
+* through the latching in one step of 1 ns or more and the sequencer miscounts, on either edge. A coarse
+* cycle has the same waveform with breakpoints at the ends of its edges only, so it must come where
+* every flop is held clear. The last PULSE argument is the pulse count, and 0 would mean for ever, so
+* both counts must be at least 1.
 .subckt bench_clock clk vss params: high=1.8 coarse=10 fine=90
 VC s0 vss PULSE(0 {high} 1u 5n 5n 495n 1u {coarse})
-VS0 s1 s0 PULSE(0 {high / 20} {(1 + coarse) * 1u + 0 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS1 s2 s1 PULSE(0 {high / 20} {(1 + coarse) * 1u + 1 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS2 s3 s2 PULSE(0 {high / 20} {(1 + coarse) * 1u + 2 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS3 s4 s3 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS4 s5 s4 PULSE(0 {high / 20} {(1 + coarse) * 1u + 4 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS5 s6 s5 PULSE(0 {high / 20} {(1 + coarse) * 1u + 5 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS6 s7 s6 PULSE(0 {high / 20} {(1 + coarse) * 1u + 6 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS7 s8 s7 PULSE(0 {high / 20} {(1 + coarse) * 1u + 7 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS8 s9 s8 PULSE(0 {high / 20} {(1 + coarse) * 1u + 8 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS9 s10 s9 PULSE(0 {high / 20} {(1 + coarse) * 1u + 9 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS10 s11 s10 PULSE(0 {high / 20} {(1 + coarse) * 1u + 10 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS11 s12 s11 PULSE(0 {high / 20} {(1 + coarse) * 1u + 11 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS12 s13 s12 PULSE(0 {high / 20} {(1 + coarse) * 1u + 12 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS13 s14 s13 PULSE(0 {high / 20} {(1 + coarse) * 1u + 13 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS14 s15 s14 PULSE(0 {high / 20} {(1 + coarse) * 1u + 14 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS15 s16 s15 PULSE(0 {high / 20} {(1 + coarse) * 1u + 15 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS16 s17 s16 PULSE(0 {high / 20} {(1 + coarse) * 1u + 16 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS17 s18 s17 PULSE(0 {high / 20} {(1 + coarse) * 1u + 17 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS18 s19 s18 PULSE(0 {high / 20} {(1 + coarse) * 1u + 18 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
-VS19 clk s19 PULSE(0 {high / 20} {(1 + coarse) * 1u + 19 * 0.25n} 0.25n 0.25n 499.75n 1u {fine})
+VLOW s1 s0 PULSE(0 {high / 5} {(1 + coarse) * 1u} 1n 1n 499n 1u {fine})
+VS0 s2 s1 PULSE(0 {high / 20} {(1 + coarse) * 1u + 1n} 0.25n 0.25n 499.75n 1u {fine})
+VS1 s3 s2 PULSE(0 {high / 20} {(1 + coarse) * 1u + 1.25n} 0.25n 0.25n 499.75n 1u {fine})
+VS2 s4 s3 PULSE(0 {high / 20} {(1 + coarse) * 1u + 1.5n} 0.25n 0.25n 499.75n 1u {fine})
+VS3 s5 s4 PULSE(0 {high / 20} {(1 + coarse) * 1u + 1.75n} 0.25n 0.25n 499.75n 1u {fine})
+VS4 s6 s5 PULSE(0 {high / 20} {(1 + coarse) * 1u + 2n} 0.25n 0.25n 499.75n 1u {fine})
+VS5 s7 s6 PULSE(0 {high / 20} {(1 + coarse) * 1u + 2.25n} 0.25n 0.25n 499.75n 1u {fine})
+VS6 s8 s7 PULSE(0 {high / 20} {(1 + coarse) * 1u + 2.5n} 0.25n 0.25n 499.75n 1u {fine})
+VS7 s9 s8 PULSE(0 {high / 20} {(1 + coarse) * 1u + 2.75n} 0.25n 0.25n 499.75n 1u {fine})
+VS8 s10 s9 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3n} 0.25n 0.25n 499.75n 1u {fine})
+VS9 s11 s10 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3.25n} 0.25n 0.25n 499.75n 1u {fine})
+VS10 s12 s11 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3.5n} 0.25n 0.25n 499.75n 1u {fine})
+VS11 s13 s12 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3.75n} 0.25n 0.25n 499.75n 1u {fine})
+VHIGH clk s13 PULSE(0 {high / 5} {(1 + coarse) * 1u + 4n} 1n 1n 499n 1u {fine})
 .ends bench_clock
 
 * whole front end with its pin drivers and loads, for the transient decks

@@ -16,6 +16,8 @@ XBENCH sp sn en_source outp outn vcm vdda vddd vbench 0 bench_afe count={cnt}
 optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
+* Steps next to breakpoints can be as short as 1e-14 s, which 11 digits barely tell apart at 60 us.
+set numdgt=15
 save v(xbench.en) v(xbench.xdut.amp_rst) v(xbench.xdut.cm_rst) v(xbench.xdut.bias_en) v(xbench.clk)
 save v(outp) v(outn) v(vcm) v(xbench.xdut.cms)
 * The clock's breakpoints hold the step short while the sequencer counts. Once it stops only the

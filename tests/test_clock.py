@@ -31,8 +31,8 @@ def run_clock(tmp_path, coarse, fine):
     return record.time, record.column("v(clk)")
 
 
-def points_on(time, edges, width=5e-9):
-    return np.array([np.count_nonzero((time > edge) & (time < edge + width)) for edge in edges])
+def points_on(time, edges, start=0.0, stop=5e-9):
+    return np.array([np.count_nonzero((time > edge + start) & (time < edge + stop)) for edge in edges])
 
 
 @pytest.mark.parametrize("coarse, fine", [(10, 46), (10, 61), (71, 1)])
@@ -54,11 +54,8 @@ def test_cycles_then_stop(tmp_path, coarse, fine):
 def test_breakpoints_on_fine_edges(tmp_path):
     time, _ = run_clock(tmp_path, 10, 46)
     starts = 1e-6 + 1e-6 * np.arange(56)
-    rising = points_on(time, starts)
-    falling = points_on(time, starts + 500e-9)
 
-    # a point at least every 0.25 ns on both edges of the fine cycles only
-    assert np.all(rising[10:] >= 20)
-    assert np.all(falling[10:] >= 20)
-    assert np.all(rising[:10] < 10)
-    assert np.all(falling[:10] < 10)
+    # a point at least every 0.25 ns from 1 to 4 ns into both edges of the fine cycles only
+    for edges in (starts, starts + 500e-9):
+        assert np.all(points_on(time, edges[10:], 1e-9, 4e-9) >= 12)
+        assert np.all(points_on(time, edges[:10]) < 10)
