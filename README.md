@@ -135,7 +135,24 @@ With en low the sequencer holds bias_en low and amp_rst and cm_rst high. The pow
 | cm_rst falls | 33 + cnt | 35.7 us | 50.7 us |
 | amp_rst falls, ready rises | 41 + cnt | 43.7 us | 58.7 us |
 
-At 1 MHz the outputs are already inside their 10 mV bands when amp_rst falls, at every corner and in every mismatch seed of the CI run.
+At 1 MHz the output common mode is back inside its 10 mV band 15.5 to 17.2 us after bias_en rises, 15.8 to 17.5 cycles before cm_rst falls at cnt = 0, and the differential output stays inside its band through the amp_rst release, at every corner. The release itself pulls the common mode down by 9 to 19 mV for about a nanosecond (see the note on the spike at the amp_rst release), so `wake_us` ends 1 to 2 ns after amp_rst falls.
+
+### Wake bench
+
+`benches/wake.sp` ramps the supplies and vcm from zero with en low, raises en at 10.3 us and records 250 us, and `benches/wake.py` reads the record. The two errors are the differential output (outp - outn) and the output common mode (0.5 (outp + outn) - vcm), each judged against a band of 10 mV.
+
+| Figure | From | To |
+|---|---|---|
+| `wake_us` | en rising | The later of the amp_rst fall and the last entry of both errors into their bands |
+| `release_us` | en rising | amp_rst falling |
+| `cm_settle_us` | bias_en rising | The common mode's entry into its band that still holds when cm_rst falls, or the first entry after that if it is outside then |
+| `dm_settle_us` | amp_rst falling | The last entry of the differential output into its band, 0 if it never leaves |
+| `cm_margin_cycles` | The entry of `cm_settle_us` | cm_rst falling, in periods of the recorded clk, averaged over its rising edges from bias_en to cm_rst |
+| `dm_final_mv`, `cm_final_mv` | | The two errors at the end of the record |
+
+Both errors must be inside their bands at the end of the record, and a missing edge or band entry makes the script fail. The row wake_cm_margin asks for at least 10 cycles at every corner and count, and wake_cm_margin_seeds asks the same of every seed at tt and sfc. `cm_settle_us` and `dm_settle_us` are reported without a limit.
+
+The bench clock is fine only while the sequencer counts. The cycles before en, where every flop is held clear, have plain 5 ns edges. From cycle 10, the first edge after en, to two cycles past the amp_rst fall, both edges carry breakpoints every 0.25 ns from 1 to 4 ns into the edge, because without them ngspice steps through the latching and the sequencer miscounts (see the notes on the slow clock and on the falling clock edge). The clock then stops, and the step limit is 1 us while the analog settles. A wake run takes 65 to 106 s of CPU, against 167 to 292 s with a fine clock over all 100 cycles.
 
 ### Sequencer bench and reset test
 

@@ -1,0 +1,22 @@
+# Wake bench time
+
+A wake run took about 4 minutes of CPU (226 s at tt, cnt = 0) for 23 000 time points, and CI ran 28 of them. Nearly all of those points were on clock edges. Every 5 ns edge carried 20 breakpoints (see the note on the slow clock) and cost about 100 points, and the clock ran for 100 cycles, 45 of them after the sequencer had finished. Only 1 500 points went to the 150 us after the clock had stopped, at the 0.1 us step limit. The top, thd, power and pd decks drive the same clock and spent their time the same way.
+
+The bench clock is now fine only where the sequencer can change state. While en is low every flop is held clear, so cycles 0 to 9 have plain 5 ns edges. From cycle 10, the first edge after en, to two cycles after amp_rst falls, both edges keep breakpoints every 0.25 ns, but only from 1 to 4 ns into the edge. At sfc (1.62 V, 0 C) the sequencer's buffered clock crosses mid-supply 2.5 to 2.7 ns into a rising edge and the count flops switch by 3.1 ns, which leaves about 1 ns of fine steps on either side. The clock then stops. pd holds en low, so every cycle of its clock is plain. Once the count is over only the analog settles, so the wake and power decks allow steps of up to 1 us, and every transient deck saves only the vectors it measures.
+
+| Run at tt | Old CPU | New CPU | Old time points | New time points |
+|---|---|---|---|---|
+| wake, cnt = 0 | 226 s | 74 s | 23 075 | 7 993 |
+| wake, cnt = 15 | 292 s | 84 s | 23 129 | 10 391 |
+| top | 182 s | 83 s | | |
+| thd | 197 s | 75 s | 22 760 | 9 306 |
+| power | 260 s | 95 s | | |
+| pd | 247 s | 31 s | | |
+
+Every wake figure, the count included, stayed the same at tt, ss, ff, fhl and sfc at both counts. bias_en, cm_rst and amp_rst switch within 0.1 ns of the old runs, `wake_us` agrees to 0.1 ns, `cm_settle_us` to 0.05 us and the final errors to 0.04 mV. The figures of the other decks moved by less than 0.1 %.
+
+Three things were tried and dropped. Plain falling edges made two count flops flip at sfc (see the note on the falling clock edge). With `option klu` the wake run stopped at 12.0012 us, 1.2 ns into the rising edge of cycle 11, on "Timestep too small" at the iref sense branch, so the transient decks stay on Sparse. A 1 us step limit in the pd deck moved the start of its averaging window, because ngspice's avg measure starts at the first time point at or after `from` and does not interpolate. The stand-in test of the window read 145.28 nA where 145.00 nA is right, so pd keeps the 0.1 us limit. The power window has flat currents, and its figure did not move.
+
+The wake record is written with 15 digits. Steps next to breakpoints can be as short as 1e-14 s, which the 11 digits that signoff sets barely tell apart 60 us into the run, and two points that print alike make the script refuse the record.
+
+Figures here are CPU times of `signoff sim signoff/raife.toml BENCH --corner tt --samples 0` on the extracted core, from `/usr/bin/time`, with up to two other runs beside each one. They vary by about 20 % from run to run on the shared machine, and the time points do not.
