@@ -41,7 +41,7 @@ def first_edge(time, values, name, rising, after):
 
 
 def clock_period(time, clock, start, stop):
-    """Mean period of the rising clock edges from start to stop, which must be even."""
+    """Mean period of the rising clock edges from start to stop, which must be evenly spaced."""
     if clock.max() <= 0:
         raise MeasureError("clk is never high")
     edges = crossings(time, clock, 0.5 * clock.max(), rising=True)
@@ -90,18 +90,18 @@ def wake_figures(record):
     ]
 
 
-def cm_settled(time, common, t_bias, t_release):
+def cm_settled(time, common, t_bias, t_cm_release):
     """Start of the stretch inside the band that holds the cm_rst release: the last entry
     before it, or the first one after it when the CM is still outside then."""
     outside = np.abs(common) > BAND
-    inside_at_release = abs(np.interp(t_release, time, common)) <= BAND
+    inside_at_release = abs(np.interp(t_cm_release, time, common)) <= BAND
     if inside_at_release:
-        before = np.nonzero(outside & (time >= t_bias) & (time < t_release))[0]
+        before = np.nonzero(outside & (time >= t_bias) & (time < t_cm_release))[0]
         if len(before) == 0:
             return t_bias
         index = before[-1]
     else:
-        after = np.nonzero(~outside & (time > t_release))[0]
+        after = np.nonzero(~outside & (time > t_cm_release))[0]
         if len(after) == 0:
             raise MeasureError("the output CM never enters its band after cm_rst falls")
         index = after[0] - 1
@@ -120,8 +120,8 @@ def settling_figures(record):
     t_bias = first_edge(time, record.column("v(bias_en)"), "bias_en", rising=True, after=t_en)
     t_cm_release = first_edge(time, record.column("v(cm_rst)"), "cm_rst", rising=False, after=t_bias)
 
-    # The CM's own settling ends with the cm_rst release. The amp_rst release kicks the CM
-    # out of its band again for a fraction of a nanosecond, which wake_us already covers.
+    # The CM's own settling ends with the cm_rst release. The amp_rst release pulls the CM
+    # out of its band again for up to a nanosecond, which wake_us already covers.
     t_cm = cm_settled(time, common, t_bias, t_cm_release)
     t_dm = settle_time(time, differential, t_release, "differential")
 

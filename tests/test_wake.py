@@ -64,6 +64,12 @@ def test_margin_counts_the_recorded_clock(bench):
     assert figures["cm_margin_cycles"] == pytest.approx((46.0025 - 25.0) / 2, abs=0.01)
 
 
+def test_cm_never_out(bench):
+    figures = bench("wake.py", CASES / "wake_quiet_cm.dat").figures
+    assert figures["cm_settle_us"] == 0
+    assert figures["cm_margin_cycles"] == pytest.approx(46.0025 - 13.0025, abs=0.01)
+
+
 def test_resets_read_by_name(bench):
     # the sequence with the amp_rst and cm_rst columns exchanged
     figures = bench("wake.py", CASES / "wake_swapped_resets.dat").figures

@@ -145,6 +145,7 @@ def wake_cases():
         "wake_sequence.dat": sequence,
         "wake_slow_clock.dat": wake(**dict(SEQUENCE, clk=clock(2e-6, 30))),
         "wake_swapped_resets.dat": wake(**dict(SEQUENCE, reset=SEQUENCE["cm_reset"], cm_reset=SEQUENCE["reset"])),
+        "wake_quiet_cm.dat": wake(**dict(SEQUENCE, common=[(0, 0.0), (300e-6, 0.004)])),
 
         # faults
         "wake_short.dat": wake(**DM_LAST, stop=200e-6),
