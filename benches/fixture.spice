@@ -27,13 +27,13 @@ RD source pin 1k noisy=0
 .ends bench_drive
 
 * 1 MHz clock from 1 us: coarse cycles, then fine ones, then low, as the SoC gates it once ready is high
-* Each 5 ns edge of a fine cycle is a 1 ns ramp, twelve staggered 0.25 ns steps and another 1 ns ramp.
-* The corners of the steps put a breakpoint every 0.25 ns from 1 ns to 4 ns into the edge, where the
-* sequencer's clock buffer switches and its latches open and close. Without them ngspice can step
-* through the latching in one step of 1 ns or more and the sequencer miscounts, on either edge. A coarse
-* cycle has the same waveform with breakpoints at the ends of its edges only, so it must come where
-* every flop is held clear. The last PULSE argument is the pulse count, and 0 would mean for ever, so
-* both counts must be at least 1.
+* Each 5 ns edge of a fine cycle is a 1 ns ramp followed by sixteen staggered 0.25 ns steps. The
+* corners of the steps put a breakpoint every 0.25 ns from 1 ns into the edge to its end, where the
+* sequencer's clock buffer switches and its latches open and close (2.4 to 4 ns in from ff to ss).
+* Without them ngspice can step through the latching in one step of 1 ns or more and the sequencer
+* miscounts, on either edge. A coarse cycle has the same waveform with breakpoints at the ends of its
+* edges only, so it must come where every flop is held clear. The last PULSE argument is the pulse
+* count, and 0 would mean for ever, so both counts must be at least 1.
 .subckt bench_clock clk vss params: high=1.8 coarse=10 fine=90
 VC s0 vss PULSE(0 {high} 1u 5n 5n 495n 1u {coarse})
 VLOW s1 s0 PULSE(0 {high / 5} {(1 + coarse) * 1u} 1n 1n 499n 1u {fine})
@@ -49,7 +49,10 @@ VS8 s10 s9 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3n} 0.25n 0.25n 499.75n 1u {
 VS9 s11 s10 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3.25n} 0.25n 0.25n 499.75n 1u {fine})
 VS10 s12 s11 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3.5n} 0.25n 0.25n 499.75n 1u {fine})
 VS11 s13 s12 PULSE(0 {high / 20} {(1 + coarse) * 1u + 3.75n} 0.25n 0.25n 499.75n 1u {fine})
-VHIGH clk s13 PULSE(0 {high / 5} {(1 + coarse) * 1u + 4n} 1n 1n 499n 1u {fine})
+VS12 s14 s13 PULSE(0 {high / 20} {(1 + coarse) * 1u + 4n} 0.25n 0.25n 499.75n 1u {fine})
+VS13 s15 s14 PULSE(0 {high / 20} {(1 + coarse) * 1u + 4.25n} 0.25n 0.25n 499.75n 1u {fine})
+VS14 s16 s15 PULSE(0 {high / 20} {(1 + coarse) * 1u + 4.5n} 0.25n 0.25n 499.75n 1u {fine})
+VS15 clk s16 PULSE(0 {high / 20} {(1 + coarse) * 1u + 4.75n} 0.25n 0.25n 499.75n 1u {fine})
 .ends bench_clock
 
 * whole front end with its pin drivers and loads, for the transient decks

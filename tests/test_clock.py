@@ -55,7 +55,7 @@ def test_breakpoints_on_fine_edges(tmp_path):
     time, _ = run_clock(tmp_path, 10, 46)
     starts = 1e-6 + 1e-6 * np.arange(56)
 
-    # a point at least every 0.25 ns from 1 to 4 ns into both edges of the fine cycles only
+    # a point at least every 0.25 ns from 1 ns into both edges of the fine cycles to their ends only
     for edges in (starts, starts + 500e-9):
-        assert np.all(points_on(time, edges[10:], 1e-9, 4e-9) >= 12)
+        assert np.all(points_on(time, edges[10:], 1e-9, 5e-9) >= 16)
         assert np.all(points_on(time, edges[:10]) < 10)
