@@ -316,3 +316,70 @@ Benches, model and flow
        the clock edge). The benches keep 5 ns edges.
      - ``flow`` (``signoff sim signoff/raife.toml seq flow --corner tt``): 0 violations,
        worst slack 0.64 ns slow and 0.17 ns fast.
+
+Margin at the ends of the ranges
+--------------------------------
+
+The specification was signed off at tt, ss, ff and fhl. Runs on copies of those sources with
+the extracted core then looked for what a real part still lacks: sf and fs at the cold end and
+low supply, the common-mode loop's DC gain, the wake figure's meaning, the pseudo-resistors'
+noise and the time that CI takes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R7
+     - At sf, 0 C, 1.62 V the lvt pair needed 0.64 V of V_SG, so with the input common mode at
+       0.85 V the tail had 29 mV above V_SD,sat, the input CM range ended 23 mV above vcm, the
+       tail ran 2 % short and the worst of 30 CMRR seeds was 50.4 dB (one op did not converge).
+     - serious
+     - The output common-mode reference is 0.8 V (note on the input headroom at sf, 0 C). sf
+       at 0 C and 1.62 V is the fifth corner, sfc, of both configurations.
+     - Every row at sfc in CI. ``tail_margin`` RESULT_TAIL. Project row ``cmrr_cold``, 30 seeds
+       at sfc: RESULT_CMRR, every op converged.
+   * - R8
+     - The CMFB's diode-loaded pair gives the CM loop about 13 uS of DC gain a side, so 100 nA
+       of current error leaves about 8 mV. A matched part ended the wake 7.9 mV from vcm at
+       sfc, and seed 8 of 10 ended at -12.1 mV.
+     - serious
+     - Partly mended. The headroom fix of R7 removed the tail's shortfall, the largest static
+       error. Three ways of adding DC gain were tried and none is in the design (note on DC gain
+       in the CM loop): an integrating path wound up and rang in reset, where the outputs carry
+       Cin, and larger mirror units did not narrow the seeds' spread.
+     - Project row ``cm_static`` (matched part, within 3 mV at every corner): RESULT_STATIC.
+       ``wake_seeds_cm`` (10 mV): RESULT_SEEDS. ``wake_seeds_cm_half`` (5 mV) is missed and
+       stands in signoff/pending. ``make wake-mismatch``: RESULT_MISMATCH.
+   * - R9
+     - ``wake.py`` floored the wake at the amp_rst release, so every corner read 43.70 and
+       58.70 us and no figure showed the analog settling.
+     - serious
+     - The wake bench also prints ``cm_settle_us`` (CM band entry from bias_en, no floor),
+       ``dm_settle_us`` (DM band entry from the release) and ``cm_margin_cycles`` (CM band
+       entry to the fall of cm_rst, in clock cycles). ``wake_us`` is unchanged for the locked
+       row.
+     - ``tests/test_wake.py`` on records with known answers. Rows ``wake_cm_margin`` (at least
+       10 cycles at every corner) and ``wake_cm_margin_seeds`` (every seed at tt and sfc):
+       RESULT_MARGIN.
+   * - R10
+     - The noise figure left out the pseudo-resistors' thermal noise and the held currents' shot
+       noise, because the kit's pfet makes almost none at V_DS = 0.
+     - moderate
+     - The noise bench adds 4kT/R of each feedback stack and 2qI of the held currents as current
+       sources from the op, and the reset tees' junctions on xp and xn the same way (note on the
+       pseudo-resistor noise). The ac bench takes the stack resistance from the op as well.
+     - ``tests/test_measures_noise.py`` and ``tests/test_measures_ac.py`` with known resistors
+       and capacitors. ``noise`` RESULT_NOISE.
+   * - R11
+     - A clean-clone CI run took 30 min 48 s and 226 CPU minutes at four corners. Most of it
+       was wake runs of about 4 minutes each, spent on clock edges.
+     - moderate
+     - The bench clock has fine steps only where the sequencer latches and stops after the
+       count, the analog settling runs with steps of up to 1 us, and each deck saves only what
+       it measures (note on the wake bench time).
+     - RESULT_CI
