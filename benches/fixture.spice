@@ -56,10 +56,10 @@ VS15 clk s16 PULSE(0 {high / 20} {(1 + coarse) * 1u + 4.75n} 0.25n 0.25n 499.75n
 .ends bench_clock
 
 * whole front end with its pin drivers and loads, for the transient decks
-* en rises at 10.3 us, so the first edge that moves a flop is that of cycle 10, and amp_rst falls
-* on cycle 53 + count. The clock is fine from cycle 10 to two cycles past that and then stops, so a
-* sequencer that counted longer would keep amp_rst high. With awake=0 (en held low) every cycle is
-* coarse.
+* en rises at 10.3 us, which releases the flops' clear before the falling edge of cycle 9, and
+* amp_rst falls on cycle 53 + count. The clock is fine from cycle 9 to two cycles past that and then
+* stops, so a sequencer that counted longer would keep amp_rst high. With awake=0 (en held low)
+* every cycle is coarse.
 .subckt bench_afe sp sn en_source outp outn vcm vdda vddd vbench vss params: count=0 awake=1
 XIREF iref vbench vss bench_iref
 * vcm comes up with the supplies
@@ -67,7 +67,7 @@ VVCM vcm_ramp vss PWL(0 0 2u 0.85)
 RVCM vcm_ramp vcm 1k
 XEP sp elp bench_electrode
 XEN sn eln bench_electrode
-XCLKSRC clk_source vss bench_clock high={vddd} coarse={awake ? 10 : 56 + count} fine={awake ? 46 + count : 1}
+XCLKSRC clk_source vss bench_clock high={vddd} coarse={awake ? 9 : 56 + count} fine={awake ? 47 + count : 1}
 XCLK clk_source clk bench_drive
 XENABLE en_source en bench_drive
 VRSTN rst_n_source vss {vddd}

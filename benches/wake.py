@@ -90,22 +90,17 @@ def wake_figures(record):
     ]
 
 
-def cm_settled(time, common, t_bias, t_cm_release):
-    """Start of the stretch inside the band that holds the cm_rst release: the last entry
-    before it, or the first one after it when the CM is still outside then."""
-    outside = np.abs(common) > BAND
-    inside_at_release = abs(np.interp(t_cm_release, time, common)) <= BAND
-    if inside_at_release:
-        before = np.nonzero(outside & (time >= t_bias) & (time < t_cm_release))[0]
-        if len(before) == 0:
-            return t_bias
-        index = before[-1]
-    else:
-        after = np.nonzero(~outside & (time > t_cm_release))[0]
-        if len(after) == 0:
-            raise MeasureError("the output CM never enters its band after cm_rst falls")
-        index = after[0] - 1
+def cm_settled(time, common, t_bias, t_bridges):
+    """Start of the stretch inside the band that holds when the bridges start to open, or the
+    last entry of the record when the CM is still outside then."""
+    if abs(np.interp(t_bridges, time, common)) > BAND:
+        return settle_time(time, common, t_bridges, "common-mode")
 
+    outside = np.abs(common) > BAND
+    before = np.nonzero(outside & (time >= t_bias) & (time < t_bridges))[0]
+    if len(before) == 0:
+        return t_bias
+    index = before[-1]
     level = BAND if common[index] > 0 else -BAND
     t0, t1 = time[index], time[index + 1]
     v0, v1 = common[index], common[index + 1]
@@ -118,11 +113,17 @@ def settling_figures(record):
     t_en, t_release = release_edges(record)
     differential, common = output_errors(record)
     t_bias = first_edge(time, record.column("v(bias_en)"), "bias_en", rising=True, after=t_en)
-    t_cm_release = first_edge(time, record.column("v(cm_rst)"), "cm_rst", rising=False, after=t_bias)
+    cm_reset = record.column("v(cm_rst)")
+    t_cm_release = first_edge(time, cm_reset, "cm_rst", rising=False, after=t_bias)
+
+    # The CM is judged where cm_rst starts to fall, because the bridges' own charge moves it
+    # by a few millivolts before the mid-supply crossing.
+    starts = crossings(time, cm_reset, 0.9 * cm_reset.max(), rising=False)
+    t_bridges = starts[starts <= t_cm_release][-1]
 
     # The CM's own settling ends with the cm_rst release. The amp_rst release pulls the CM
     # out of its band again for up to a nanosecond, which wake_us already covers.
-    t_cm = cm_settled(time, common, t_bias, t_cm_release)
+    t_cm = cm_settled(time, common, t_bias, t_bridges)
     t_dm = settle_time(time, differential, t_release, "differential")
 
     # The cycle is read from the clk edges that the count runs on, never taken as 1 us.

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 
@@ -35,7 +36,7 @@ def points_on(time, edges, start=0.0, stop=5e-9):
     return np.array([np.count_nonzero((time > edge + start) & (time < edge + stop)) for edge in edges])
 
 
-@pytest.mark.parametrize("coarse, fine", [(10, 46), (10, 61), (71, 1)])
+@pytest.mark.parametrize("coarse, fine", [(9, 47), (9, 62), (71, 1)])
 def test_cycles_then_stop(tmp_path, coarse, fine):
     time, clock = run_clock(tmp_path, coarse, fine)
     cycles = coarse + fine
@@ -52,10 +53,20 @@ def test_cycles_then_stop(tmp_path, coarse, fine):
 
 
 def test_breakpoints_on_fine_edges(tmp_path):
-    time, _ = run_clock(tmp_path, 10, 46)
+    time, _ = run_clock(tmp_path, 9, 47)
     starts = 1e-6 + 1e-6 * np.arange(56)
 
     # a point at least every 0.25 ns from 1 ns into both edges of the fine cycles to their ends only
     for edges in (starts, starts + 500e-9):
-        assert np.all(points_on(time, edges[10:], 1e-9, 5e-9) >= 16)
-        assert np.all(points_on(time, edges[:10]) < 10)
+        assert np.all(points_on(time, edges[9:], 1e-9, 5e-9) >= 16)
+        assert np.all(points_on(time, edges[:9]) < 10)
+
+
+def test_fine_from_before_enable():
+    # en rises at 10.3 us in every deck, and each later edge must be fine, falling ones included
+    text = (ROOT / "benches/fixture.spice").read_text()
+    coarse = re.search(r"^XCLKSRC .* coarse=\{awake \? (\d+) :", text, re.MULTILINE)
+    assert coarse, "no awake clock in bench_afe"
+    assert 1e-6 * (1 + int(coarse.group(1))) <= 10.3e-6
+    for deck in ("wake", "top", "thd", "power"):
+        assert "VEN en_source 0 PWL(0 0 10.3u 0 10.305u {vddd})" in (ROOT / f"benches/{deck}.sp").read_text()

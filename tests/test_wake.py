@@ -27,10 +27,10 @@ def test_common_mode_settles_last(bench):
     assert figures["cm_final_mv"] == pytest.approx(1.0, abs=0.01)
     assert figures["dm_settle_us"] == pytest.approx(59.625 - 30.05, abs=0.01)
 
-    # the CM is outside its band when cm_rst falls, so its settling ends at the next entry
-    # (54.86 us), not at the last one (126 us)
-    assert figures["cm_settle_us"] == pytest.approx(30 + 30 * 0.29 / 0.35 - 13.05, abs=0.01)
-    assert figures["cm_margin_cycles"] == pytest.approx(26.05 - 30 - 30 * 0.29 / 0.35, abs=0.01)
+    # the CM is outside its band when cm_rst falls, so its settling ends at its last entry
+    # (126 us), not at the first one after cm_rst (54.86 us)
+    assert figures["cm_settle_us"] == pytest.approx(126.0 - 13.05, abs=0.01)
+    assert figures["cm_margin_cycles"] == pytest.approx(26.05 - 126.0, abs=0.01)
 
 
 def test_edges_and_early_settling(bench):
@@ -68,6 +68,14 @@ def test_cm_never_out(bench):
     figures = bench("wake.py", CASES / "wake_quiet_cm.dat").figures
     assert figures["cm_settle_us"] == 0
     assert figures["cm_margin_cycles"] == pytest.approx(46.0025 - 13.0025, abs=0.01)
+
+
+def test_cm_late_at_cm_release(bench):
+    # inside the band at the mid-supply crossing of cm_rst but not where it starts to fall, so
+    # the last entry counts, after the spike at the amp_rst release
+    figures = bench("wake.py", CASES / "wake_late_cm.dat").figures
+    assert figures["cm_settle_us"] == pytest.approx(54.0033 - 13.0025, abs=0.001)
+    assert figures["cm_margin_cycles"] == pytest.approx(46.0025 - 54.0033, abs=0.001)
 
 
 def test_resets_read_by_name(bench):

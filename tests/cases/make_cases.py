@@ -135,6 +135,11 @@ SEQUENCE = dict(
 )
 
 
+# the CM is still at -12 mV when cm_rst starts to fall and crosses into its band during the fall
+LATE_CM = [(0, 0.0), (14e-6, 0.0), (17e-6, -0.4), (46e-6, -0.012), (46.005e-6, 0.0), (54.003e-6, 0.005),
+           (54.0032e-6, -0.015), (54.0036e-6, 0.005), (300e-6, 0.004)]
+
+
 def wake_cases():
     good = wake(**DM_LAST)
     sequence = wake(**SEQUENCE)
@@ -146,6 +151,7 @@ def wake_cases():
         "wake_slow_clock.dat": wake(**dict(SEQUENCE, clk=clock(2e-6, 30))),
         "wake_swapped_resets.dat": wake(**dict(SEQUENCE, reset=SEQUENCE["cm_reset"], cm_reset=SEQUENCE["reset"])),
         "wake_quiet_cm.dat": wake(**dict(SEQUENCE, common=[(0, 0.0), (300e-6, 0.004)])),
+        "wake_late_cm.dat": wake(**dict(SEQUENCE, common=LATE_CM)),
 
         # faults
         "wake_short.dat": wake(**DM_LAST, stop=200e-6),

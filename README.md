@@ -145,14 +145,14 @@ At 1 MHz the output common mode is back inside its 10 mV band 15.5 to 17.2 us af
 |---|---|---|
 | `wake_us` | en rising | The later of the amp_rst fall and the last entry of both errors into their bands |
 | `release_us` | en rising | amp_rst falling |
-| `cm_settle_us` | bias_en rising | The common mode's entry into its band that still holds when cm_rst falls, or the first entry after that if it is outside then |
+| `cm_settle_us` | bias_en rising | The common mode's entry into its band that still holds when cm_rst falls, or its last entry in the record if it is outside then |
 | `dm_settle_us` | amp_rst falling | The last entry of the differential output into its band, 0 if it never leaves |
 | `cm_margin_cycles` | The entry of `cm_settle_us` | cm_rst falling, in periods of the recorded clk, averaged over its rising edges from bias_en to cm_rst |
 | `dm_final_mv`, `cm_final_mv` | | The two errors at the end of the record |
 
 Both errors must be inside their bands at the end of the record, and a missing edge or band entry makes the script fail. The row wake_cm_margin asks for at least 10 cycles at every corner and count, and wake_cm_margin_seeds asks the same of every seed at tt and sfc. `cm_settle_us` and `dm_settle_us` are reported without a limit.
 
-The bench clock is fine only while the sequencer counts. The cycles before en, where every flop is held clear, have plain 5 ns edges. From cycle 10, the first edge after en, to two cycles past the amp_rst fall, both edges carry breakpoints every 0.25 ns from 1 to 4 ns into the edge, because without them ngspice steps through the latching and the sequencer miscounts (see the notes on the slow clock and on the falling clock edge). The clock then stops, and the step limit is 1 us while the analog settles. A wake run takes 65 to 106 s of CPU, against 167 to 292 s with a fine clock over all 100 cycles.
+The bench clock is fine only while the sequencer counts. The cycles before en, where every flop is held clear, have plain 5 ns edges. From cycle 9, whose falling edge is the first edge after en, to two cycles past the amp_rst fall, both edges carry breakpoints every 0.25 ns from 1 ns into the edge to its end, because without them ngspice steps through the latching and the sequencer miscounts (see the notes on the slow clock and on the falling clock edge). The clock then stops, and the step limit is 1 us while the analog settles. A wake run takes 64 to 93 s of CPU, against 167 to 292 s with a fine clock over all 100 cycles.
 
 ### Sequencer bench and reset test
 

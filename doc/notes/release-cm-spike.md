@@ -12,6 +12,6 @@ When amp_rst falls, the output common mode dips by 9 to 19 mV for about a nanose
 
 The first version of `cm_settle_us` took the last entry of the CM into its band anywhere in the record. Because of the dip it read 41.00 us at cnt = 0 at every corner, which is just the amp_rst release 41 cycles after bias_en, and the margin to cm_rst came out at -8 cycles. That figure timed the sequencer again instead of the amplifier.
 
-What the cm_rst release needs is a CM that has settled before the bridges open, so `cm_settle_us` now ends at the entry into the band that still holds when cm_rst falls. If the CM is outside the band at that moment, the next entry is taken and the margin goes negative. The dip itself stays inside `wake_us`, which takes the last entry of both errors over the whole record: at tt and cnt = 0 it reads 43.7013 us against a release at 43.7005 us. We have not traced the dip to a device. It lasts 0.3 to 1 ns against the 1 MHz clock, and no row is near it.
+What the cm_rst release needs is a CM that has settled before the bridges open, so `cm_settle_us` now ends at the entry into the band that still holds when cm_rst falls. If the CM is outside the band at that moment, its last entry in the record is taken, as for `wake_us`, and the margin goes negative. The dip itself stays inside `wake_us`, which takes the last entry of both errors over the whole record: at tt and cnt = 0 it reads 43.7013 us against a release at 43.7005 us. We have not traced the dip to a device. It lasts 0.3 to 1 ns against the 1 MHz clock, and no row is near it.
 
 Figures here are from `signoff sim signoff/raife.toml wake --corner C --at cnt=0` on the extracted core, before the bench was made faster, with the record read by the new script.

@@ -2,7 +2,7 @@
 
 A wake run took about 4 minutes of CPU (226 s at tt, cnt = 0) for 23 000 time points, and CI ran 28 of them. Nearly all of those points were on clock edges. Every 5 ns edge carried 20 breakpoints (see the note on the slow clock) and cost about 100 points, and the clock ran for 100 cycles, 45 of them after the sequencer had finished. Only 1 500 points went to the 150 us after the clock had stopped, at the 0.1 us step limit. The top, thd, power and pd decks drive the same clock and spent their time the same way.
 
-The bench clock is now fine only where the sequencer can change state. While en is low every flop is held clear, so cycles 0 to 9 have plain 5 ns edges. From cycle 10, the first edge after en, to two cycles after amp_rst falls, both edges keep breakpoints every 0.25 ns, but only from 1 to 4 ns into the edge. At sfc (1.62 V, 0 C) the sequencer's buffered clock crosses mid-supply 2.5 to 2.7 ns into a rising edge and the count flops switch by 3.1 ns, which leaves about 1 ns of fine steps on either side. The clock then stops. pd holds en low, so every cycle of its clock is plain. Once the count is over only the analog settles, so the wake and power decks allow steps of up to 1 us, and every transient deck saves only the vectors it measures.
+The bench clock is now fine only where the sequencer can change state. While en is low every flop is held clear, so cycles 0 to 8 have plain 5 ns edges. From cycle 9, whose falling edge is the first edge after en, to two cycles after amp_rst falls, both edges keep breakpoints every 0.25 ns, but only from 1 ns into the edge to its end. The sequencer's buffered clock leaves its rail 2.4 ns into an edge at ff (1.98 V, 70 C), and at ss (1.62 V, 0 C) it crosses mid-supply 3.25 ns into a rising edge and 3.8 ns into a falling one, with the count flops switching by 3.7 ns. A first try with breakpoints only from 1 to 4 ns counted correctly everywhere but left too little margin at ss. The clock then stops. pd holds en low, so every cycle of its clock is plain. Once the count is over only the analog settles, so the wake and power decks allow steps of up to 1 us, and every transient deck saves only the vectors it measures.
 
 | Run at tt | Old CPU | New CPU | Old time points | New time points |
 |---|---|---|---|---|
