@@ -76,7 +76,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70
 
 The wide-swing bias leaves the folding sinks 128 mV above V_DS,sat at ss, 0 C, 1.62 V on the extracted core (`fold_margin_mv` from the op of the ac bench), against the 50 mV that the specification asks for.
 
-Over 10 fixed mismatch seeds at tt the wake ends with the differential output within 2.3 mV and the output common mode within 6.7 mV of vcm, at cnt = 0 and 15 (extracted, rows `wake_seeds_dm` and `wake_seeds_cm`). Runs outside CI (the crossings of the supply and temperature ranges, THD against swing, and 30 wake seeds at ss) are recorded in [doc/crossings.md](doc/crossings.md).
+Over 10 fixed mismatch seeds at tt the wake ends with the differential output within 2.3 mV and the output common mode within 6.7 mV of vcm, at cnt = 0 and 15 (extracted, rows `wake_seeds_dm` and `wake_seeds_cm`). At sfc nine of the ten seeds end within 2.3 mV and 9.7 mV, but in seed 8 the common mode never comes within 12.1 mV of vcm, which fails the seed rows at sfc (see the note on the wake seeds at sfc). Runs outside CI (the crossings of the supply and temperature ranges, THD against swing, and 30 wake seeds at ss) are recorded in [doc/crossings.md](doc/crossings.md).
 
 Every open item is listed in `signoff/pending` with its reason, and CI prints that list.
 
