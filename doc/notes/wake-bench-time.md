@@ -6,16 +6,16 @@ The bench clock is now fine only where the sequencer can change state. While en 
 
 | Run at tt | Old CPU | New CPU | Old time points | New time points |
 |---|---|---|---|---|
-| wake, cnt = 0 | 226 s | 74 s | 23 075 | 7 993 |
-| wake, cnt = 15 | 292 s | 84 s | 23 129 | 10 391 |
-| top | 182 s | 83 s | | |
-| thd | 197 s | 75 s | 22 760 | 9 306 |
-| power | 260 s | 95 s | | |
-| pd | 247 s | 31 s | | |
+| wake, cnt = 0 | 226 s | 64 to 69 s | 23 075 | 9 329 |
+| wake, cnt = 15 | 292 s | 87 to 112 s | 23 129 | 12 066 |
+| top | 182 s | 74 s | | |
+| thd | 197 s | 70 s | 22 760 | 10 648 |
+| power | 260 s | 96 s | | |
+| pd | 247 s | 33 s | | |
 
-Every wake figure, the count included, stayed the same at tt, ss, ff, fhl and sfc at both counts. bias_en, cm_rst and amp_rst switch within 0.1 ns of the old runs, `wake_us` agrees to 0.1 ns, `cm_settle_us` to 0.05 us and the final errors to 0.04 mV. The figures of the other decks moved by less than 0.1 %.
+Every wake figure, the count included, stayed the same at tt, ss, ff, fhl and sfc at both counts. bias_en, cm_rst and amp_rst switch within 0.1 ns of the old runs, `wake_us` agrees to 0.1 ns, `cm_settle_us` to 0.05 us and the final errors to 0.001 mV. In the 40 seed runs at tt and sfc every release falls on its cycle. The figures of the other decks moved by less than 0.1 %.
 
-Three things were tried and dropped. Plain falling edges made two count flops flip at sfc (see the note on the falling clock edge). With `option klu` the wake run stopped at 12.0012 us, 1.2 ns into the rising edge of cycle 11, on "Timestep too small" at the iref sense branch, so the transient decks stay on Sparse. A 1 us step limit in the pd deck moved the start of its averaging window, because ngspice's avg measure starts at the first time point at or after `from` and does not interpolate. The stand-in test of the window read 145.28 nA where 145.00 nA is right, so pd keeps the 0.1 us limit. The power window has flat currents, and its figure did not move.
+Three things were tried and dropped. Plain falling edges made two count flops flip at sfc, and a plain cycle 9 upset the sequence in one seed (see the note on the falling clock edge). With `option klu` the wake run stopped at 12.0012 us, 1.2 ns into the rising edge of cycle 11, on "Timestep too small" at the iref sense branch, so the transient decks stay on Sparse. A 1 us step limit in the pd deck moved the start of its averaging window, because ngspice's avg measure starts at the first time point at or after `from` and does not interpolate. The stand-in test of the window read 145.28 nA where 145.00 nA is right, so pd keeps the 0.1 us limit. The power window has flat currents, and its figure did not move.
 
 The wake record is written with 15 digits. Steps next to breakpoints can be as short as 1e-14 s, which the 11 digits that signoff sets barely tell apart 60 us into the run, and two points that print alike make the script refuse the record.
 
