@@ -84,7 +84,7 @@ Every open item is listed in `signoff/pending` with its reason, and CI prints th
 
 | Command | What it does | Time |
 |---|---|---|
-| `make demo` | Builds the sequencer netlist and the drawn core, then wakes the whole front end at tt (cnt = 0) and amplifies a 2 mV, 200 Hz tone, printing `wake_us` and `gain_db` | about 8 min |
+| `make demo` | Builds the sequencer netlist and the drawn core, then wakes the whole front end at tt (cnt = 0) and amplifies a 2 mV, 200 Hz tone, printing `wake_us` and `gain_db` | about 3 min |
 | `make test` | Runs the tests of the measurement scripts, the decks' own measures, the generated files and the drawing, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 21 min on 8 cores (21 min 41 s in the last clean-clone CI run) |
 | `make crossings` | The short benches at the crossings of the ranges, outside CI | about 15 min on 8 cores |
 | `make thd-sweep` | THD against output swing at ss and fhl | about 10 min on 8 cores |
