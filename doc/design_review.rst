@@ -172,7 +172,7 @@ reproduced on the landed sources with ``signoff sim``.
        amp_rst. Each switch is a tee, and a charge dummy on cms takes back the bridge's channel
        charge (notes on reset offset storage and bridge charge).
      - Project rows ``wake_seeds``, ``wake_seeds_dm`` and ``wake_seeds_cm``: wake at cnt = 0
-       and 15 with 10 fixed seeds at tt, every seed within 10 mV. See the README for the
+       and 15 with 10 fixed seeds at tt and sfc, every seed within 10 mV. See the README for the
        extracted figures. ``make wake-mismatch`` runs 30 seeds at ss (doc/crossings.md).
    * - R2
      - THD at ff, 70 C, 1.62 V was 1.52 % with a 126 mV CM error: the single lvt switches

@@ -1,6 +1,6 @@
 # Raife
 
-Raife is a duty-cycled ECG front end for a wearable patch SoC, built on SKY130 at 1.8 V. A capacitively coupled, fully differential amplifier gives 40 dB of gain from the electrodes to the ADC driver, and a small SystemVerilog sequencer wakes it from power-down to a settled output in well under 100 us. The OTA is a PMOS-input folded cascode whose NMOS cascodes are biased by a wide-swing generator, so that the folding nodes keep at least 50 mV above saturation at ss, 0 C, 1.62 V without giving up a threshold of output swing.
+Raife is a duty-cycled ECG front end for a wearable patch SoC, built on SKY130 at 1.8 V. A capacitively coupled, fully differential amplifier gives 40 dB of gain from the electrodes to the ADC driver, and a small SystemVerilog sequencer wakes it from power-down to a settled output in well under 100 us. The OTA is a PMOS-input folded cascode whose NMOS cascodes are biased by a wide-swing generator, so that the folding nodes keep at least 50 mV above saturation at ss, 0 C, 1.62 V without giving up a threshold of output swing. The output common mode is 0.8 V, low enough that the lvt input pair's tail stays 50 mV above saturation with slow PMOS at 0 C and 1.62 V.
 
 ```
             +--------------------------------+
@@ -27,7 +27,7 @@ The drawn core measures 173.9 x 133.4 um (23 205 um2) and carries 1753 fF of ext
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C) and fhl, the fast and hot end at low supply (ff, 1.62 V, 70 C, low R and C), where switch leakage and output headroom are worst. The figures come from `make datasheet` on the sources of this commit, which runs every bench at every corner with `signoff sim` on the extracted core and again with `--schematic`, and writes this table with `scripts/datasheet_table.py`. Each cell gives the extracted figure at that corner, with the schematic one in parentheses. Rows with seeds run at tt and give the range over every seed, on the extracted core only. The [datasheet](doc/datasheet.md) has the same table with the model's figures beside them, and the pins, operating conditions, input common-mode range, power by block, wake timing and plots.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C), fhl, the fast and hot end at low supply (ff, 1.62 V, 70 C, low R and C), where switch leakage and output headroom are worst, and sfc (sf, 1.62 V, 0 C, nominal R and C), where the slow PMOS input pair and its tail have least headroom. The figures come from `make datasheet` on the sources of this commit, which runs every bench at every corner with `signoff sim` on the extracted core and again with `--schematic`, and writes this table with `scripts/datasheet_table.py`. Each cell gives the extracted figure at that corner, with the schematic one in parentheses. Rows with seeds run at tt and, where the row says so, at sfc, and give the range over every seed, on the extracted core only. The [datasheet](doc/datasheet.md) has the same table with the model's figures beside them, and the pins, operating conditions, input common-mode range, power by block, wake timing and plots.
 
 <!-- rows: begin -->
 | Row | Figure | Limit | tt | ss | ff | fhl |
@@ -88,12 +88,12 @@ Every open item is listed in `signoff/pending` with its reason, and CI prints th
 |---|---|---|
 | `make demo` | Builds the sequencer netlist and the drawn core, then wakes the whole front end at tt (cnt = 0) and amplifies a 2 mV, 200 Hz tone, printing `wake_us` and `gain_db` | about 3 min |
 | `make test` | Runs the tests of the measurement scripts, the decks' own measures, the generated files and the drawing, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 21 min on 8 cores (21 min 41 s in the last clean-clone CI run) |
-| `make crossings` | The short benches at the crossings of the ranges, outside CI | about 15 min on 8 cores |
+| `make crossings` | The short benches at the ten crossings of the ranges that are not CI corners, outside CI | about 25 min on 8 cores |
 | `make thd-sweep` | THD against output swing at ss and fhl | about 10 min on 8 cores |
-| `make wake-mismatch` | Wake at cnt = 0 and 15 with 30 fixed seeds at ss | about 30 min on 8 cores |
+| `make wake-mismatch` | Wake at cnt = 0 and 15 with 30 fixed seeds at ss and at sfc | about 30 min on 8 cores |
 | `make seq-bench` | Synthesises the sequencer, then runs its bench around the model and its reset test on the RTL and on the netlist, printing `failures` and `unknowns` | seconds |
 | `make flow` | Places and routes the sequencer with the stock OpenROAD flow and prints its violations and slacks | about 90 s |
-| `make ecg` | Runs the model bench at tt, ss, ff and fhl, then a 10 s synthetic ECG record through the model at each, and prints its table | about 5 min on 8 cores |
+| `make ecg` | Runs the model bench at tt, ss, ff, fhl and sfc, then a 10 s synthetic ECG record through the model at each, and prints its table | about 5 min on 8 cores |
 | `make datasheet` | Runs every bench at every corner on the extracted core and on the schematic, rewrites the row tables of the README and the datasheet, and redraws the datasheet's plots from these runs and those of `make ecg` and `make thd-sweep` | about 50 min on 8 cores |
 | `make plot` | Redraws `doc/raife_core.png` from the drawn core | seconds |
 
