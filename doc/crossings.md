@@ -1,10 +1,10 @@
 # Crossings, sweeps and long runs
 
-The CI corners are tt, ss (1.62 V, 0 C), ff (1.98 V, 70 C) and fhl (ff at 1.62 V, 70 C). The runs below go further and are not part of CI. They were run once on the sources of this commit, with the core extracted, and each table names its command. A figure that misses a row says so.
+The CI corners are tt, ss (1.62 V, 0 C), ff (1.98 V, 70 C), fhl (ff at 1.62 V, 70 C) and sfc (sf at 1.62 V, 0 C). The runs below go further and are not part of CI. They were run on the sources of the commit that records them, with the core extracted, and each table names its command. A figure that misses a row says so.
 
 ## Crossings
 
-Besides fhl, which is a CI corner, the ranges allow these crossings:
+Besides fhl and sfc, which are CI corners, the ranges allow these crossings:
 
 | Name | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -13,36 +13,44 @@ Besides fhl, which is a CI corner, the ranges allow these crossings:
 | ff_rc_high | ff | 1.98 V | 70 C | high |
 | fs | fs | 1.8 V | 27 C | nominal |
 | sf | sf | 1.8 V | 27 C | nominal |
+| fsc | fs | 1.62 V | 0 C | nominal |
+| sfhl | sf | 1.62 V | 70 C | nominal |
+| sfhh | sf | 1.98 V | 70 C | nominal |
+| fshl | fs | 1.62 V | 70 C | nominal |
+| fshh | fs | 1.98 V | 70 C | nominal |
 
-`make crossings` runs each block's shortest benches there: ac, noise, stb, gmin, startup and pd for the input network and the core, wake at cnt = 0 for the whole front end with the sequencer, and the core's own gain bench (`signoff/crossings/raife_crossings.toml` and `raife_core_crossings.toml`). The run recorded here also took the wake's 10 fixed mismatch seeds at cnt = 0 to each crossing; `make crossings` now leaves them out (`--samples 0`) to keep it short.
+`make crossings` runs each block's shorter benches there: ac, noise, stb, gmin, startup, pd and thd for the input network and the core, wake at cnt = 0 for the whole front end with the sequencer, and the core's own gain bench (`signoff/crossings/raife_crossings.toml` and `raife_core_crossings.toml`, with `--samples 0`).
 
-The noise row was run again once the noise bench integrated up to 500 Hz instead of 446.7 Hz (note on the noise band), with `signoff sim signoff/crossings/raife_crossings.toml noise --corner shc,ss_rc_low,ff_rc_high,fs,sf --samples 0`. The other rows are from the run described above.
+| Figure | Limit | shc | ss_rc_low | ff_rc_high | fs | sf | fsc | sfhl | sfhh | fshl | fshh |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ac.gain_db | 39 to 41 dB | 39.91 | 39.91 | 39.87 | 39.90 | 39.89 | 39.90 | 39.88 | 39.89 | 39.90 | 39.90 |
+| ac.hp_hz | reported | 2.8e-05 | 3.6e-05 | 0.146 | 2.0e-03 | 1.5e-03 | 4.9e-05 | 0.161 | 0.161 | 0.187 | 0.187 |
+| ac.fold_margin_mv | at least 50 mV | 129 | 128 | 75.8 | 115 | 89.7 | 116 | 86.9 | 87.3 | 113 | 113 |
+| ac.tail_margin_mv | at least 50 mV | 484 | 123 | 770 | 577 | 296 | 350 | 188 | 548 | 469 | 829 |
+| ac.xp_err_mv | at most 50 mV | 0.017 | 0.210 | 0.561 | 0.174 | 0.083 | 0.335 | 0.046 | 0.593 | 0.631 | 0.889 |
+| ac.xp_drift_mv | at most 50 mV, stretch | 16.8 | 27.6 | 1.83 | 0.595 | 0.044 | 8.39 | 0.157 | 1.99 | 2.21 | 2.59 |
+| ac.cm_drift_mv | at most 10 mV, stretch | 9.58 | 15.2 | 2.50 | 0.590 | 0.306 | 2.14 | 0.209 | 2.72 | 2.60 | 3.54 |
+| noise.vn_uvrms | at most 6 uVrms | 4.94 | 4.98 | 5.24 | 5.09 | 4.97 | 4.99 | 5.26 | 5.26 | 5.43 | 5.40 |
+| noise.vn_pseudo_uvrms | at most 1 uVrms, stretch | 0.011 | 0.014 | 0.634 | 0.074 | 0.064 | 0.013 | 0.699 | 0.710 | 0.764 | 0.766 |
+| thd.swing_vpp | at least 1.4 Vpp | 1.48 | 1.48 | 1.47 | 1.48 | 1.48 | 1.48 | 1.47 | 1.47 | 1.46 | 1.47 |
+| thd.thd_pct | at most 1 % | 0.090 | 0.095 | 0.201 | 0.129 | 0.086 | 0.077 | 0.245 | 0.238 | 0.490 | 0.395 |
+| thd.cm_err_mv | at most 10 mV | 0.580 | 0.274 | 0.910 | 0.218 | 0.346 | 0.424 | 0.348 | 1.16 | 0.565 | 1.22 |
+| stb.pm_dm_deg | at least 60 deg | 90.1 | 90.1 | 90.4 | 90.2 | 90.3 | 90.2 | 90.3 | 90.3 | 90.2 | 90.2 |
+| stb.pm_cm_deg | at least 55 deg | 73.2 | 71.8 | 74.1 | 72.9 | 72.9 | 72.7 | 73.1 | 73.2 | 73.2 | 73.3 |
+| gmin.gmin_shift_pct | at most 1 % | 0.404 | 0.477 | 2.9e-03 | 2.0e-04 | 6.5e-05 | 0.334 | 3.1e-04 | 1.4e-03 | 5.0e-03 | 2.2e-03 |
+| startup.startup_us | at most 20 us | 10.0 | 9.97 | 12.4 | 9.84 | 9.10 | 6.79 | 11.5 | 11.8 | 11.4 | 11.7 |
+| startup.fast_iref_ua | 1.35 to 1.65 uA | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 |
+| pd.ipd_analog_na | at most 200 nA | 0.054 | 0.052 | 0.111 | 0.059 | 0.056 | 0.053 | 0.114 | 0.115 | 0.101 | 0.102 |
+| pd.ipd_logic_na | reported | 0.429 | 0.043 | 2.16 | 0.177 | 0.216 | 0.045 | 0.644 | 1.24 | 0.882 | 1.53 |
+| core_gain.a0_db | at least 72 dB | 81.1 | 80.8 | 77.3 | 80.0 | 78.9 | 79.9 | 78.4 | 78.6 | 79.6 | 79.8 |
+| wake.wake_us, cnt = 0 | at most 100 us | 43.7 | 43.7 | 43.7 | 43.7 | 43.7 | 43.7 | 43.7 | 43.7 | 43.7 | 43.7 |
+| wake.cm_final_mv, cnt = 0 | -3 to 3 mV | 0.485 | 0.169 | 0.716 | 0.089 | 0.225 | -0.432 | 0.167 | 0.946 | 0.416 | 0.909 |
+| wake.cm_settle_us, cnt = 0 | reported | 15.0 | 12.9 | 18.1 | 16.6 | 13.4 | 16.6 | 13.7 | 15.8 | 16.1 | 17.5 |
+| wake.cm_margin_cycles, cnt = 0 | at least 10 cycles | 18.0 | 20.1 | 14.9 | 16.4 | 19.6 | 16.4 | 19.3 | 17.2 | 16.9 | 15.5 |
 
-| Figure | Limit | shc | ss_rc_low | ff_rc_high | fs | sf |
-|---|---|---|---|---|---|---|
-| ac.gain_db | 39 to 41 dB | 39.92 | 39.91 | 39.88 | 39.91 | 39.89 |
-| ac.hp_hz | reported | 2.8e-5 | 3.6e-5 | 0.15 | 2.0e-3 | 1.5e-3 |
-| ac.fold_margin_mv | at least 50 | 129 | 128 | 76 | 115 | 90 |
-| ac.tail_margin_mv | at least 50 | 435 | 76 | 721 | 528 | 247 |
-| ac.xp_err_mv | at most 50 | 0.40 | 2.12 | 0.16 | 0.20 | 0.59 |
-| noise.vn_uvrms | at most 6 | 4.96 | 5.02 | 5.09 | 5.10 | 4.99 |
-| stb.pm_dm_deg | at least 60 | 90.1 | 90.1 | 90.4 | 90.2 | 90.2 |
-| stb.pm_cm_deg | at least 55 | 73.2 | 72.0 | 74.1 | 73.0 | 72.9 |
-| gmin.gmin_shift_pct | at most 1 | 0.40 | 0.48 | 0.003 | 0.0002 | 0.0003 |
-| startup.startup_us | at most 20 | 12.3 | 11.6 | 13.2 | 10.5 | 11.3 |
-| startup.fast_iref_ua | 1.35 to 1.65 | 1.499 | 1.495 | 1.501 | 1.498 | 1.498 |
-| pd.ipd_analog_na | at most 200 | 0.054 | 0.053 | 0.110 | 0.059 | 0.056 |
-| pd.ipd_logic_na | reported | 0.43 | 0.043 | 2.16 | 0.18 | 0.22 |
-| core_gain.a0_db | at least 72 | 81.4 | 81.0 | 77.6 | 80.3 | 79.1 |
-| wake.wake_us, cnt = 0 | at most 100 | 43.7 | 43.7 | 43.7 | 43.7 | 43.7 |
-| wake.dm_final_mv, cnt = 0 | -10 to 10 | 0.001 | 0.001 | 0.002 | 0.002 | 0.001 |
-| wake.cm_final_mv, cnt = 0 | -10 to 10 | 0.08 | -1.85 | 0.21 | -0.38 | -0.35 |
-| wake.dm_final_mv, 10 seeds | -10 to 10 | -1.1 to 2.3 | -1.2 to 2.3 | -1.1 to 2.3 | -1.2 to 2.3 | -1.1 to 2.3 |
-| wake.cm_final_mv, 10 seeds | -10 to 10 | -4.6 to 7.2 | -6.2 to 4.7 | -4.4 to 7.2 | -4.8 to 6.8 | -4.8 to 6.7 |
+Every row is met at every crossing. The stretch rows are missed where they were before: `noise_stretch` everywhere (4.94 to 5.43 uVrms against 4), and `cm_drift` at ss_rc_low (15.2 mV against 10), an estimate from a held current below 0.1 fA, where the solver's own noise sets it. The new crossings are no worse than the CI corners next to them. fshl, with slow NMOS at the hot end and low supply, has the highest THD (0.49 %) and noise (5.43 uVrms), and among the new crossings sfhl has the least tail margin (188 mV).
 
-Every block works at every crossing and meets every row there. The stretch row `cm_drift` (the estimated drift of the output common mode through the sense stacks over seconds) reads 11.2 mV at ss_rc_low against its 10 mV, from a held current of 0.001 fA, which is below what the solver resolves; it gates nothing.
-
-Three faults were found at the crossings on the way here and mended. The stb op failed at shc once the transient fallback was turned off, and now starts from a nodeset (note on the transient op fallback). The iref pass gate ran out of gate drive at ss, 0 C, 1.62 V, and the start-up bench's trapezoidal ringing at ss_rc_low and ff_rc_high first hid it (note on the iref gate). The gmin shift of the high-pass corner was 2.7 % at shc and 3.2 % at ss_rc_low with gmin 1e-18 (note on gmin at the cold corners).
+The figures are from `make crossings` (`signoff sim signoff/crossings/raife_crossings.toml ac noise stb gmin startup pd thd --corner ... --samples 0`, then `wake --at cnt=0` and the core's `core_gain`) on the sources that make the output common mode 0.8 V and add sfc. The runs that found the faults mended on the way here are described in the design review.
 
 ## THD against output swing
 
