@@ -23,10 +23,14 @@ def settle_time(time, error, start, name):
     if len(late) == 0:
         return start
 
-    last = late[-1]
-    level = BAND if error[last] > 0 else -BAND
-    t0, t1 = time[last], time[last + 1]
-    v0, v1 = error[last], error[last + 1]
+    return band_crossing(time, error, late[-1])
+
+
+def band_crossing(time, error, index):
+    """Time at which error comes back inside BAND between samples index and index + 1."""
+    level = BAND if error[index] > 0 else -BAND
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = error[index], error[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
@@ -100,11 +104,7 @@ def cm_settled(time, common, t_bias, t_bridges):
     before = np.nonzero(outside & (time >= t_bias) & (time < t_bridges))[0]
     if len(before) == 0:
         return t_bias
-    index = before[-1]
-    level = BAND if common[index] > 0 else -BAND
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = common[index], common[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return band_crossing(time, common, before[-1])
 
 
 def settling_figures(record):
