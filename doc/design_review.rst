@@ -341,8 +341,8 @@ noise and the time that CI takes.
      - serious
      - The output common-mode reference is 0.8 V (note on the input headroom at sf, 0 C). sf
        at 0 C and 1.62 V is the fifth corner, sfc, of both configurations.
-     - Every row at sfc in CI. ``tail_margin`` RESULT_TAIL. Project row ``cmrr_cold``, 30 seeds
-       at sfc: RESULT_CMRR, every op converged.
+     - Every row at sfc in CI. ``tail_margin`` 71.7 mV at sfc and 123 mV at ss (434, 770 and 410 mV at tt, ff and fhl). Project row ``cmrr_cold``, 30 seeds
+       at sfc: worst 61.2 dB (69.4 dB over the 30 seeds at tt), every op converged.
    * - R8
      - The CMFB's diode-loaded pair gives the CM loop about 13 uS of DC gain a side, so 100 nA
        of current error leaves about 8 mV. A matched part ended the wake 7.9 mV from vcm at
@@ -352,8 +352,8 @@ noise and the time that CI takes.
        error. Three ways of adding DC gain were tried and none is in the design (note on DC gain
        in the CM loop): an integrating path wound up and rang in reset, where the outputs carry
        Cin, and larger mirror units did not narrow the seeds' spread.
-     - Project row ``cm_static`` (matched part, within 3 mV at every corner): RESULT_STATIC.
-       ``wake_seeds_cm`` (10 mV): RESULT_SEEDS. ``wake_seeds_cm_half`` (5 mV) is missed and
+     - Project row ``cm_static`` (matched part, within 3 mV at every corner): met, 0.31, 0.09, 0.65, -0.26 and -1.95 mV at tt, ss, ff, fhl and sfc, and -0.43 to 0.95 mV at the ten crossings.
+       ``wake_seeds_cm`` (10 mV): met, -4.33 to 7.31 mV at tt and -6.33 to 4.80 mV at sfc. ``wake_seeds_cm_half`` (5 mV) is missed and
        stands in signoff/pending. ``make wake-mismatch``: RESULT_MISMATCH.
    * - R9
      - ``wake.py`` floored the wake at the amp_rst release, so every corner read 43.70 and
@@ -365,7 +365,7 @@ noise and the time that CI takes.
        row.
      - ``tests/test_wake.py`` on records with known answers. Rows ``wake_cm_margin`` (at least
        10 cycles at every corner) and ``wake_cm_margin_seeds`` (every seed at tt and sfc):
-       RESULT_MARGIN.
+       met, 15.9 to 19.8 cycles at cnt = 0 over the five corners (the CM enters its band 13.1 to 17.1 us after bias_en) and 16.4 to 22.0 cycles over the seeds.
    * - R10
      - The noise figure left out the pseudo-resistors' thermal noise and the held currents' shot
        noise, because the kit's pfet makes almost none at V_DS = 0.
@@ -374,7 +374,7 @@ noise and the time that CI takes.
        sources from the op, and the reset tees' junctions on xp and xn the same way (note on the
        pseudo-resistor noise). The ac bench takes the stack resistance from the op as well.
      - ``tests/test_measures_noise.py`` and ``tests/test_measures_ac.py`` with known resistors
-       and capacitors. ``noise`` RESULT_NOISE.
+       and capacitors. ``noise`` at the five corners is 4.92 to 5.40 uVrms, and 5.43 uVrms at the worst crossing (fshl).
    * - R11
      - A clean-clone CI run took 30 min 48 s and 226 CPU minutes at four corners. Most of it
        was wake runs of about 4 minutes each, spent on clock edges.

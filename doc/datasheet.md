@@ -42,51 +42,64 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70
 Each cell gives the figure on the extracted core, the schematic figure in parentheses, and the model's figure in brackets where the model has one. `make datasheet` makes the table on the sources of this commit. The extracted figures come from `signoff sim signoff/raife.toml ac wake top thd power pd noise stb cmrr gmin startup model icmr --corner tt,ss,ff,fhl,sfc --samples 0 --out build/ds_ext` and, for the rows with seeds, from `signoff sim signoff/raife.toml wake cmrr --corner tt,sfc --out build/ds_seeds`. The schematic figures come from the first command with `--schematic`, and the model's from `make ecg`. Rows with seeds run at tt and, where the row says so, at sfc, on the extracted core, and give the range over every seed.
 
 <!-- rows: begin -->
-| Row | Figure | Limit | tt | ss | ff | fhl |
-|---|---|---|---|---|---|---|
-| gain | ac.gain_db | 39 to 41 dB | 39.90 (39.90) [39.90] | 39.91 (39.92) [39.91] | 39.87 (39.88) [39.87] | 39.87 (39.87) [39.87] |
-| hp_corner | ac.hp_hz | reported | 0.0016 (0.0016) [0.0016] | 2.8e-05 (2.8e-05) [2.8e-05] | 0.1906 (0.1907) [0.1906] | 0.1906 (0.1906) [0.1906] |
-| noise | noise.vn_uvrms | at most 6 uVrms | 5.033 (5.017) [5.036] | 4.984 (4.971) [4.987] | 5.133 (5.114) [5.136] | 5.138 (5.119) [5.142] |
-| noise_stretch | noise.vn_uvrms | at most 4 uVrms, stretch | 5.033 (5.017) [5.036] | 4.984 (4.971) [4.987] | 5.133 (5.114) [5.136] | 5.138 (5.119) [5.142] |
-| swing | thd.swing_vpp | at least 1.4 Vpp | 1.481 (1.481) | 1.483 (1.483) | 1.473 (1.474) | 1.469 (1.469) |
-| thd | thd.thd_pct | at most 1 % | 0.04405 (0.04284) | 0.04499 (0.04387) | 0.1057 (0.1041) | 0.1976 (0.196) |
-| pm_dm | stb.pm_dm_deg | at least 60 deg | 90.20 (90.44) | 90.16 (90.39) | 90.32 (90.58) | 90.35 (90.60) |
-| pm_cm | stb.pm_cm_deg | at least 55 deg | 72.95 (75.19) | 73.27 (75.31) | 72.92 (75.21) | 72.88 (75.09) |
-| cmrr | cmrr.cmrr_db, 30 seeds | at least 55 dB | 69.39 to 103.2 |  |  |  |
-| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) |
-| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) |
-| power | power.power_uw | at most 50 uW | 35.02 (35.02) | 31.37 (31.37) | 38.61 (38.61) | 31.49 (31.49) |
-| pd_analog | pd.ipd_analog_na | at most 200 nA | 0.05612 (0.02658) | 0.05252 (0.02046) | 0.1105 (0.07369) | 0.1092 (0.06706) |
-| pd_logic | pd.ipd_logic_na | reported | 0.1567 (0.1567) | 0.04321 (0.04321) | 2.165 (2.165) | 1.16 (1.16) |
-| function_tt | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.88) | 39.87 (39.87) |
-| function | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.88) | 39.87 (39.87) |
-| model_wake | model.wake_error_pct | at most 15 % | 0.0031 (0.003) | 0.0051 (0.0051) | 0.0024 (0.0024) | 0.0013 (0.0013) |
-| fold_margin | ac.fold_margin_mv | at least 50 mV | 102.5 (102.5) | 128.2 (128.2) | 75.93 (75.93) | 75.66 (75.66) |
-| tail_margin | ac.tail_margin_mv | at least 50 mV | 385.1 (385.1) | 76.03 (76.55) | 721.1 (720.5) | 361.1 (360.6) |
-| op_controls | ac.ctl_err_mv | at most 50 mV | 2.2e-13 (2.2e-13) | 0 (0) | 2.2e-13 (2.2e-13) | 0 (0) |
-| op_inputs | ac.xp_err_mv | at most 50 mV | 0.3302 (0.3302) | 2.119 (2.1) | 0.1613 (0.1587) | 0.2045 (0.2071) |
-| xp_drift | ac.xp_drift_mv | at most 50 mV, stretch | 1.268 (1.268) | 17.18 (14.77) | 0.4613 (0.4579) | 0.6746 (0.6815) |
-| cm_drift | ac.cm_drift_mv | at most 10 mV, stretch | 1.706 (1.613) | 14.58 (11.68) | 0.6284 (0.6215) | 0.8108 (0.8158) |
-| noise_controls | noise.ctl_err_mv | at most 50 mV | 2.2e-13 (2.2e-13) | 0 (0) | 2.2e-13 (2.2e-13) | 0 (0) |
-| noise_inputs | noise.xp_err_mv | at most 50 mV | 0.3302 (0.3302) | 2.119 (2.103) | 0.1613 (0.1587) | 0.2045 (0.2071) |
-| stb_controls | stb.ctl_err_mv | at most 50 mV | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
-| stb_inputs | stb.xp_err_mv | at most 50 mV | 0.3302 (0.3309) | 2.119 (2.1) | 0.1613 (0.149) | 0.2045 (0.2058) |
-| cmrr_inputs | cmrr.xp_err_mv, 30 seeds | at most 50 mV | 0.7761 to 8.042 |  |  |  |
-| wake_seeds, cnt = 0 | wake.wake_us, 10 seeds | at most 100 us | 43.70 |  |  |  |
-| wake_seeds, cnt = 15 | wake.wake_us, 10 seeds | at most 100 us | 58.70 |  |  |  |
-| wake_seeds_dm, cnt = 0 | wake.dm_final_mv, 10 seeds | -10 to 10 mV | -1.178 to 2.284 |  |  |  |
-| wake_seeds_dm, cnt = 15 | wake.dm_final_mv, 10 seeds | -10 to 10 mV | -1.177 to 2.283 |  |  |  |
-| wake_seeds_cm, cnt = 0 | wake.cm_final_mv, 10 seeds | -10 to 10 mV | -4.861 to 6.749 |  |  |  |
-| wake_seeds_cm, cnt = 15 | wake.cm_final_mv, 10 seeds | -10 to 10 mV | -4.872 to 6.74 |  |  |  |
-| startup | startup.startup_us | at most 20 us | 11.17 (11.00) | 14.43 (14.64) | 10.62 (10.30) | 10.02 (9.72) |
-| startup_iref | startup.fast_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) |
-| startup_iref_slow | startup.slow_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) |
-| gmin_shift | gmin.gmin_shift_pct | at most 1 % | 0.00019 (0.0033) | 0.4043 (0.4088) | 0.004 (0.0039) | 0.0019 (0.001) |
-| thd_cm_error | thd.cm_err_mv | at most 10 mV | 0.1828 (0.1871) | 1.837 (1.819) | 0.2179 (0.1967) | 0.9442 (0.9479) |
-| noise_pseudo | noise.vn_pseudo_uvrms | at most 1 uVrms, stretch | 9.9e-06 (9.9e-06) | 6.3e-07 (2.8e-07) | 0.0011 (0.0011) | 0.0011 (0.0011) |
+| Row | Figure | Limit | tt | ss | ff | fhl | sfc |
+|---|---|---|---|---|---|---|---|
+| gain | ac.gain_db | 39 to 41 dB | 39.90 (39.90) [39.90] | 39.91 (39.91) [39.91] | 39.87 (39.87) [39.87] | 39.87 (39.87) [39.87] | 39.89 (39.89) [39.89] |
+| hp_corner | ac.hp_hz | reported | 0.0016 (0.0016) [0.0016] | 2.8e-05 (2.8e-05) [2.8e-05] | 0.1905 (0.1906) [0.1905] | 0.1905 (0.1906) [0.1905] | 3e-05 (3e-05) [3e-05] |
+| noise | noise.vn_uvrms | at most 6 uVrms | 5.019 (5.003) [5.02] | 4.941 (4.928) [4.943] | 5.388 (5.369) [5.121] | 5.4 (5.382) [5.126] | 4.92 (4.904) [4.923] |
+| noise_stretch | noise.vn_uvrms | at most 4 uVrms, stretch | 5.019 (5.003) [5.02] | 4.941 (4.928) [4.943] | 5.388 (5.369) [5.121] | 5.4 (5.382) [5.126] | 4.92 (4.904) [4.923] |
+| swing | thd.swing_vpp | at least 1.4 Vpp | 1.477 (1.478) | 1.48 (1.481) | 1.468 (1.469) | 1.466 (1.467) | 1.478 (1.478) |
+| thd | thd.thd_pct | at most 1 % | 0.1022 (0.09948) | 0.09334 (0.09075) | 0.2039 (0.2001) | 0.2382 (0.2344) | 0.05971 (0.05824) |
+| pm_dm | stb.pm_dm_deg | at least 60 deg | 90.21 (90.46) | 90.16 (90.40) | 90.34 (90.60) | 90.37 (90.62) | 90.28 (90.52) |
+| pm_cm | stb.pm_cm_deg | at least 55 deg | 72.91 (75.16) | 73.06 (75.18) | 72.89 (75.18) | 72.86 (75.10) | 72.81 (74.88) |
+| cmrr | cmrr.cmrr_db, 30 seeds | at least 55 dB | 69.43 to 99.38 |  |  |  | 61.23 to 100.0 |
+| wake, cnt = 0 | wake.wake_us | at most 100 us | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) | 43.70 (43.70) |
+| wake, cnt = 15 | wake.wake_us | at most 100 us | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) | 58.70 (58.70) |
+| power | power.power_uw | at most 50 uW | 35.02 (35.02) | 31.36 (31.36) | 38.60 (38.60) | 31.49 (31.49) | 31.34 (31.34) |
+| pd_analog | pd.ipd_analog_na | at most 200 nA | 0.05592 (0.0259) | 0.05229 (0.02052) | 0.1113 (0.07376) | 0.11 (0.06719) | 0.04939 (0.01978) |
+| pd_logic | pd.ipd_logic_na | reported | 0.1566 (0.1566) | 0.04306 (0.04306) | 2.162 (2.162) | 1.158 (1.158) | 0.05292 (0.05292) |
+| function_tt | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.87) | 39.86 (39.87) | 39.89 (39.89) |
+| function | top.gain_db | 39 to 41 dB | 39.90 (39.90) | 39.91 (39.91) | 39.87 (39.87) | 39.86 (39.87) | 39.89 (39.89) |
+| model_wake | model.wake_error_pct | at most 15 % | 0.0031 (0.003) | 0.0049 (0.0049) | 0.0024 (0.0024) | 0.0013 (0.0013) | 0.0035 (0.0035) |
+| fold_margin | ac.fold_margin_mv | at least 50 mV | 102.4 (102.4) | 128.5 (128.5) | 75.80 (75.80) | 75.54 (75.54) | 90.34 (90.12) |
+| tail_margin | ac.tail_margin_mv | at least 50 mV | 434.2 (434.2) | 123.3 (123.9) | 770.2 (769.6) | 410.2 (409.6) | 71.69 (72.46) |
+| op_controls | ac.ctl_err_mv | at most 50 mV | 2.2e-13 (2.2e-13) | 0 (0) | 2.2e-13 (2.2e-13) | 0 (0) | 0 (0) |
+| op_inputs | ac.xp_err_mv | at most 50 mV | 0.08134 (0.08133) | 0.2099 (0.2082) | 0.5607 (0.558) | 0.2382 (0.2357) | 2.166 (2.147) |
+| xp_drift | ac.xp_drift_mv | at most 50 mV, stretch | 0.2118 (0.2117) | 27.58 (18.71) | 1.826 (1.817) | 0.8149 (0.8096) | 16.71 (13.14) |
+| cm_drift | ac.cm_drift_mv | at most 10 mV, stretch | 0.5004 (0.3744) | 15.23 (15.93) | 2.495 (2.486) | 1.065 (1.055) | 16.43 (25.27) |
+| noise_controls | noise.ctl_err_mv | at most 50 mV | 2.2e-13 (2.2e-13) | 0 (0) | 2.2e-13 (2.2e-13) | 0 (0) | 0 (0) |
+| noise_inputs | noise.xp_err_mv | at most 50 mV | 0.08134 (0.08133) | 0.2099 (0.2395) | 0.5607 (0.558) | 0.2382 (0.2357) | 2.166 (2.137) |
+| stb_controls | stb.ctl_err_mv | at most 50 mV | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| stb_inputs | stb.xp_err_mv | at most 50 mV | 0.08134 (0.08132) | 0.2099 (0.2083) | 0.5607 (0.5664) | 0.2382 (0.2343) | 2.166 (2.145) |
+| cmrr_inputs | cmrr.xp_err_mv, 30 seeds | at most 50 mV | 0.8081 to 7.649 |  |  |  | 0.4055 to 9.602 |
+| cmrr_cold | cmrr.cmrr_db, 30 seeds | at least 55 dB | 69.43 to 99.38 |  |  |  | 61.23 to 100.0 |
+| wake_seeds, cnt = 0 | wake.wake_us, 10 seeds | at most 100 us | 43.70 |  |  |  | 43.70 |
+| wake_seeds, cnt = 15 | wake.wake_us, 10 seeds | at most 100 us | 58.70 |  |  |  | 58.70 |
+| wake_seeds_dm, cnt = 0 | wake.dm_final_mv, 10 seeds | -10 to 10 mV | -1.181 to 2.285 |  |  |  | -1.063 to 2.301 |
+| wake_seeds_dm, cnt = 15 | wake.dm_final_mv, 10 seeds | -10 to 10 mV | -1.18 to 2.285 |  |  |  | -1.062 to 2.3 |
+| wake_seeds_cm, cnt = 0 | wake.cm_final_mv, 10 seeds | -10 to 10 mV | -4.328 to 7.305 |  |  |  | -6.325 to 4.8 |
+| wake_seeds_cm, cnt = 15 | wake.cm_final_mv, 10 seeds | -10 to 10 mV | -4.339 to 7.296 |  |  |  | -6.33 to 4.797 |
+| wake_seeds_cm_half, cnt = 0 | wake.cm_final_mv, 10 seeds | -5 to 5 mV | -4.328 to 7.305 |  |  |  | -6.325 to 4.8 |
+| wake_seeds_cm_half, cnt = 15 | wake.cm_final_mv, 10 seeds | -5 to 5 mV | -4.339 to 7.296 |  |  |  | -6.33 to 4.797 |
+| wake_cm_margin, cnt = 0 | wake.cm_margin_cycles | at least 10 cycles | 17.56 (18.60) | 18.52 (18.60) | 15.91 (17.33) | 17.70 (18.79) | 19.85 (19.82) |
+| wake_cm_margin, cnt = 15 | wake.cm_margin_cycles | at least 10 cycles | 32.58 (33.57) | 33.52 (33.61) | 30.91 (32.33) | 32.71 (33.79) | 34.85 (34.82) |
+| wake_cm_margin_seeds, cnt = 0 | wake.cm_margin_cycles, 10 seeds | at least 10 cycles | 16.36 to 19.21 |  |  |  | 17.74 to 22.02 |
+| wake_cm_margin_seeds, cnt = 15 | wake.cm_margin_cycles, 10 seeds | at least 10 cycles | 31.37 to 34.20 |  |  |  | 32.75 to 37.02 |
+| wake_cm_settle, cnt = 0 | wake.cm_settle_us | reported | 15.43 (14.40) | 14.48 (14.40) | 17.09 (15.66) | 15.29 (14.21) | 13.15 (13.18) |
+| wake_cm_settle, cnt = 15 | wake.cm_settle_us | reported | 15.42 (14.43) | 14.48 (14.39) | 17.08 (15.67) | 15.29 (14.20) | 13.15 (13.18) |
+| wake_dm_settle, cnt = 0 | wake.dm_settle_us | reported | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| wake_dm_settle, cnt = 15 | wake.dm_settle_us | reported | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| startup | startup.startup_us | at most 20 us | 10.32 (10.17) | 12.29 (12.56) | 10.09 (9.764) | 9.617 (9.26) | 7.099 (7.204) |
+| startup_iref | startup.fast_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) | 1.496 (1.496) |
+| startup_iref_slow | startup.slow_iref_ua | 1.35 to 1.65 uA | 1.498 (1.498) | 1.495 (1.495) | 1.501 (1.501) | 1.497 (1.497) | 1.496 (1.496) |
+| gmin_shift | gmin.gmin_shift_pct | at most 1 % | 0.00062 (0.0026) | 0.4044 (0.4087) | 0.0042 (0.001) | 0.0042 (0.0041) | 0.4599 (0.49) |
+| cm_static, cnt = 0 | wake.cm_final_mv | -3 to 3 mV | 0.3232 (0.3186) | 0.1055 (0.1058) | 0.662 (0.6522) | -0.256 (-0.2628) | -1.952 (-1.918) |
+| cm_static, cnt = 15 | wake.cm_final_mv | -3 to 3 mV | 0.3123 (0.3119) | 0.08582 (0.08774) | 0.6501 (0.6464) | -0.2613 (-0.2659) | -1.957 (-1.923) |
+| thd_cm_error | thd.cm_err_mv | at most 10 mV | 0.4439 (0.4252) | 0.2075 (0.1946) | 0.8778 (0.8479) | 0.2404 (0.2461) | 1.9 (1.868) |
+| noise_pseudo | noise.vn_pseudo_uvrms | at most 1 uVrms, stretch | 0.06565 (0.06566) | 0.01074 (0.0096) | 0.8234 (0.8234) | 0.8165 (0.8166) | 0.01177 (0.01132) |
 <!-- rows: end -->
 
-The noise rows are ngspice's .noise with each feedback stack's 4kT/R and the shot noise of the currents held at xp and xn added as current sources across the stacks, because the kit's pfet makes almost no noise at V_DS = 0. Together they are 0.81 uVrms at ff and fhl, which raises the total there from 5.13 to 5.20 uVrms, and less than 0.07 uVrms elsewhere. They are nearly all of the pseudo-resistors' share. The reset switches' junctions on xp and xn are silent in the model in the same way and are not counted. The gain, high-pass corner and noise in the model column are the figures that the model bench takes from its own ac and noise runs of the same blocks, with the wire loads of the top level added, so the gain sits within 0.01 dB and the corner within 0.3 % of the extracted column. The model bench's noise run does not add the stacks' and held currents' noise, so the model's noise sits up to 1.2 % under the extracted figure at ff and fhl. The model's wake time is its own simulation, driven by the RTL sequencer, and is compared with the transistors' in the row model_wake. The stretch rows noise_stretch, xp_drift and cm_drift are missed at some corners: the noise is 5.0 to 5.2 uVrms against the 4 uVrms stretch, and the drift estimates at ss rest on held currents below 0.1 fA, where the solver's own noise sets them.
+The noise rows are ngspice's .noise with three sources added as current sources from the op, because the kit's models leave them silent: each feedback stack's 4kT/R, the shot noise of the currents held at xp and xn, and the 4kT G of the reset tees' junctions and channels on xp and xn. The stacks and held currents are 0.82 uVrms at ff and fhl and less than 0.07 uVrms elsewhere, nearly all of the pseudo-resistors' share. The reset tees add about 1.5 uVrms at ff and fhl and 0.12 uVrms at tt. Together they raise the total at ff and fhl from 5.13 and 5.14 to 5.39 and 5.40 uVrms. The gain, high-pass corner and noise in the model column are the figures that the model bench takes from its own ac and noise runs of the same blocks, with the wire loads of the top level added, so the gain sits within 0.01 dB and the corner within 0.3 % of the extracted column. The model bench's noise run does not add the three sources, so the model's noise sits up to 5 % under the extracted figure at ff and fhl. The model's wake time is its own simulation, driven by the RTL sequencer, and is compared with the transistors' in the row model_wake. The stretch rows noise_stretch, xp_drift and cm_drift are missed at some corners: the noise is 4.9 to 5.4 uVrms against the 4 uVrms stretch, and the drift estimates at ss and sfc rest on held currents below 0.1 fA, where the solver's own noise sets them. The row wake_seeds_cm_half, the output CM within 5 mV over the seeds, is missed at tt and sfc and stands in signoff/pending.
 
 ## Input common-mode range
 
@@ -124,6 +137,7 @@ At every corner (power and pd benches, extracted core, `build/ds_ext`; power-dow
 | ss | 17.87 uA | 1.495 uA | 0.0482 nA | 31.4 uW | 0.0525 nA | 0.0432 nA |
 | ff | 18.00 uA | 1.501 uA | 2.08 nA | 38.6 uW | 0.111 nA | 2.16 nA |
 | fhl | 17.94 uA | 1.497 uA | 1.13 nA | 31.5 uW | 0.109 nA | 1.16 nA |
+| sfc | 17.85 uA | 1.496 uA | 0.0547 nA | 31.3 uW | 0.0494 nA | 0.0529 nA |
 
 ## Wake sequence
 
@@ -137,7 +151,7 @@ When en rises, it passes a two-flop synchroniser, and bias_en rises on the third
 | cm_rst falls | 36 + cnt | 35.7 us | 50.7 us |
 | amp_rst falls, ready rises | 44 + cnt | 43.7 us | 58.7 us |
 
-The times are for en rising 0.3 us before a clock edge, as in the testbenches. en is asynchronous, so in general ready rises 43 to 44 us plus cnt cycles after en at 1 MHz. At every corner and in every mismatch seed of the wake runs, the outputs are already inside their 10 mV bands when amp_rst falls, so the wake time is the release time.
+The times are for en rising 0.3 us before a clock edge, as in the testbenches. en is asynchronous, so in general ready rises 43 to 44 us plus cnt cycles after en at 1 MHz. At every corner and in every mismatch seed of the wake runs, the outputs are already inside their 10 mV bands when amp_rst falls, so the wake time is the release time. The analog settling is printed beside it: the output common mode enters its band 13.1 to 17.1 us after bias_en rises (`wake.cm_settle_us` at the five corners), 15.9 to 19.8 cycles before cm_rst falls at cnt = 0 (`wake.cm_margin_cycles`, at least 10 cycles by the row wake_cm_margin), and the differential output does not leave its band after the release (`wake.dm_settle_us` is 0).
 
 ![Wake at tt](plots/wake.png)
 
