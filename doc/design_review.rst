@@ -354,7 +354,7 @@ noise and the time that CI takes.
        Cin, and larger mirror units did not narrow the seeds' spread.
      - Project row ``cm_static`` (matched part, within 3 mV at every corner): met, 0.31, 0.09, 0.65, -0.26 and -1.95 mV at tt, ss, ff, fhl and sfc, and -0.43 to 0.95 mV at the ten crossings.
        ``wake_seeds_cm`` (10 mV): met, -4.33 to 7.31 mV at tt and -6.33 to 4.80 mV at sfc. ``wake_seeds_cm_half`` (5 mV) is missed and
-       stands in signoff/pending. ``make wake-mismatch``: RESULT_MISMATCH.
+       stands in signoff/pending. ``make wake-mismatch``: 30 seeds at ss and sfc at both counts, every run inside 10 mV (-9.15 to 7.07 mV), 19 of 120 outside 5 mV.
    * - R9
      - ``wake.py`` floored the wake at the amp_rst release, so every corner read 43.70 and
        58.70 us and no figure showed the analog settling.

@@ -54,29 +54,33 @@ The figures are from `make crossings` (`signoff sim signoff/crossings/raife_cros
 
 ## THD against output swing
 
-`make thd-sweep` drives the THD tone at several amplitudes at ss and fhl (`signoff sim signoff/raife.toml thd --corner ss,fhl --at tone=...`). The tone is given per electrode, so the differential input is four times the listed amplitude peak to peak.
+`make thd-sweep` drives the THD tone at several amplitudes at ss and fhl (`signoff sim signoff/raife.toml thd --corner ss,fhl --at tone=...`, extracted core). The tone is given per electrode, so the differential input is four times the listed amplitude peak to peak.
 
 | Tone per electrode | ss: swing | ss: THD | fhl: swing | fhl: THD |
 |---|---|---|---|---|
-| 3.75 mV (the thd bench) | 1.483 Vpp | 0.045 % | 1.469 Vpp | 0.198 % |
-| 4.00 mV | 1.580 Vpp | 0.067 % | 1.561 Vpp | 0.328 % |
-| 4.25 mV | 1.677 Vpp | 0.111 % | 1.648 Vpp | 0.547 % |
-| 4.50 mV | 1.771 Vpp | 0.204 % | 1.728 Vpp | 0.894 % |
-| 4.75 mV | 1.859 Vpp | 0.409 % | 1.799 Vpp | 1.400 % |
-| 5.00 mV | 1.937 Vpp | 0.784 % | 1.860 Vpp | 2.062 % |
-| 5.25 mV | 2.006 Vpp | 1.318 % | 1.912 Vpp | 2.85 % |
-| 5.50 mV | 2.067 Vpp | 1.959 % | 1.957 Vpp | 3.71 % |
+| 3.75 mV (the thd bench) | 1.480 Vpp | 0.0933 % | 1.466 Vpp | 0.238 % |
+| 4.00 mV | 1.575 Vpp | 0.17 % | 1.556 Vpp | 0.414 % |
+| 4.25 mV | 1.666 Vpp | 0.344 % | 1.638 Vpp | 0.735 % |
+| 4.50 mV | 1.748 Vpp | 0.678 % | 1.711 Vpp | 1.24 % |
+| 4.75 mV | 1.822 Vpp | 1.17 % | 1.774 Vpp | 1.92 % |
+| 5.00 mV | 1.888 Vpp | 1.76 % | 1.829 Vpp | 2.7 % |
+| 5.25 mV | 1.949 Vpp | 2.4 % | 1.876 Vpp | 3.55 % |
+| 5.50 mV | 2.006 Vpp | 3.06 % | 1.919 Vpp | 4.43 % |
 
-THD stays under 1 % up to about 1.95 Vpp at ss, 0 C, 1.62 V and about 1.74 Vpp at fhl, against the 1.4 Vpp of the swing row. The peak output CM error stays under 2.7 mV up to 1 % of THD and reaches 3.7 mV at fhl with the 5.5 mV tone. The table is from `make thd-sweep` on the sources that add the datasheet, which gave the same figures as the earlier run at every tone that both ran. Above 1 % the thd rows of the sweep are missed, as they must be, and make goes on.
+THD stays under 1 % up to about 1.80 Vpp at ss, 0 C, 1.62 V and about 1.68 Vpp at fhl, against the 1.4 Vpp of the swing row. With the output common mode at 0.85 V these were 1.95 and 1.74 Vpp. The 50 mV lower common mode takes that much from the bottom of the swing, where the NMOS cascode and sink need about 0.4 V. The peak output CM error stays under 3 mV at every tone. Above 1 % the thd rows of the sweep are missed, as they must be, and the sweep goes on.
 
-## Wake with 30 mismatch seeds at ss
+## Wake with 30 mismatch seeds at ss and sfc
 
-`make wake-mismatch` runs the wake at cnt = 0 and 15 with 30 fixed seeds at ss (`signoff sim signoff/raife.toml wake --corner ss --at cnt=0,15 --samples 30`).
+`make wake-mismatch` runs the wake at cnt = 0 and 15 with 30 fixed seeds at ss and at sfc (`signoff sim signoff/raife.toml wake --corner ss,sfc --at cnt=0,15 --samples 30`, extracted core).
 
-| Figure | cnt = 0 | cnt = 15 | Limit |
-|---|---|---|---|
-| wake.wake_us | 43.701 to 43.703 | 58.701 to 58.703 | at most 100 |
-| wake.dm_final_mv | -2.26 to 2.30 | -2.26 to 2.30 | -10 to 10 |
-| wake.cm_final_mv | -9.05 to 4.74 | -9.07 to 4.73 | -10 to 10 |
+| Figure | ss, cnt = 0 | ss, cnt = 15 | sfc, cnt = 0 | sfc, cnt = 15 | Limit |
+|---|---|---|---|---|---|
+| wake.wake_us | 43.701 to 43.703 | 58.701 to 58.703 | 42.702 to 43.702 | 58.700 to 58.702 | at most 100 |
+| wake.dm_final_mv | -2.26 to 2.29 | -2.26 to 2.29 | -2.28 to 2.30 | -2.28 to 2.30 | -10 to 10 |
+| wake.cm_final_mv | -7.24 to 7.07 | -7.26 to 7.06 | -9.14 to 4.80 | -9.15 to 4.80 | -10 to 10 |
+| wake.cm_settle_us | 12.48 to 18.87 | 12.48 to 20.86 | 10.98 to 22.61 | 10.98 to 22.60 | reported |
+| wake.cm_margin_cycles | 14.1 to 20.5 | 29.1 to 35.5 | 12.4 to 22.0 | 27.4 to 37.0 | at least 10 |
 
-Every one of the 60 runs passes. The output common mode has the least margin: seed 17 ends 9.07 mV below vcm, 0.93 mV inside the band. Its static CM error (the mismatch between sinks, tail and top sources, divided by the CMFB's transconductance) is what the reset stores, and the bias-start dip is settled by then.
+Every one of the 120 runs ends inside both 10 mV bands, and the CM enters its band at least 12.4 cycles before cm_rst falls. The output common mode has the least margin: seed 17 at sfc ends 9.15 mV below vcm. 19 of the 120 runs end outside the 5 mV of the row wake_seeds_cm_half, which is missed, as in CI (note on DC gain in the CM loop).
+
+In seed 26 at sfc with cnt = 0, bias_en rose on the second clock edge after en instead of the third, so cm_rst and amp_rst fell one cycle early and the wake read 42.70 us. The first synchroniser flop's new value reached the second within the same edge. Seed 9 shows the same race as a one-cycle pulse on bias_en (note on the wake seeds at sfc). The benches drive the clock with 5 ns edges, beyond the 1.2 ns edges for which the sequencer is timed, and this stands in signoff/pending until the benches' clock edge or the synchroniser is mended.

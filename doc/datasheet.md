@@ -39,7 +39,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70
 
 ## Characteristics
 
-Each cell gives the figure on the extracted core, the schematic figure in parentheses, and the model's figure in brackets where the model has one. `make datasheet` makes the table on the sources of this commit. The extracted figures come from `signoff sim signoff/raife.toml ac wake top thd power pd noise stb cmrr gmin startup model icmr --corner tt,ss,ff,fhl,sfc --samples 0 --out build/ds_ext` and, for the rows with seeds, from `signoff sim signoff/raife.toml wake cmrr --corner tt,sfc --out build/ds_seeds`. The schematic figures come from the first command with `--schematic`, and the model's from `make ecg`. Rows with seeds run at tt and, where the row says so, at sfc, on the extracted core, and give the range over every seed.
+Each cell gives the figure on the extracted core, the schematic figure in parentheses, and the model's figure in brackets where the model has one. `make datasheet` makes the table on the sources of this commit. The extracted figures come from `signoff sim signoff/raife.toml ac wake top thd power pd noise stb cmrr gmin startup model icmr --corner tt,ss,ff,fhl,sfc --samples 0 --out build/ds_ext` and, for the rows with seeds, from `signoff sim signoff/raife.toml wake cmrr --corner tt,sfc --out build/ds_seeds`. The schematic figures come from the first command with `--schematic`, and the model's from the model bench's runs in the first command, which are the runs that `make ecg` makes. Rows with seeds run at tt and, where the row says so, at sfc, on the extracted core, and give the range over every seed.
 
 <!-- rows: begin -->
 | Row | Figure | Limit | tt | ss | ff | fhl | sfc |
@@ -224,7 +224,7 @@ The core (OTA, bias and CMFB amplifier) is drawn by `scripts/draw_raife_core.py`
 
 ## Plots
 
-`scripts/plot_datasheet.py` writes the plots in `doc/plots` from the runs of `make ecg` and `make thd-sweep`.
+`scripts/plot_datasheet.py` writes the plots in `doc/plots` from the model bench's runs (as in `make ecg`), the ECG record run through the model at each corner, and `make thd-sweep`.
 
 ![Closed-loop gain](plots/gain.png)
 
