@@ -382,4 +382,4 @@ noise and the time that CI takes.
      - The bench clock has fine steps only where the sequencer latches and stops after the
        count, the analog settling runs with steps of up to 1 us, and each deck saves only what
        it measures (note on the wake bench time).
-     - RESULT_CI
+     - A clean-clone CI run with sfc as its fifth corner took 16 min 45 s wall and 120 CPU minutes on 8 cores (``CI=true bash .ci/run``, 320 tests passed and 1 expected failure).

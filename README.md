@@ -100,7 +100,7 @@ Every open item is listed in `signoff/pending` with its reason, and CI prints th
 | Command | What it does | Time |
 |---|---|---|
 | `make demo` | Builds the sequencer netlist and the drawn core, then wakes the whole front end at tt (cnt = 0) and amplifies a 2 mV, 200 Hz tone, printing `wake_us` and `gain_db` | about 3 min |
-| `make test` | Runs the tests of the measurement scripts, the decks' own measures, the generated files and the drawing, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 21 min on 8 cores (21 min 41 s in the last clean-clone CI run) |
+| `make test` | Runs the tests of the measurement scripts, the decks' own measures, the generated files and the drawing, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` | about 17 min on 8 cores (16 min 45 s and 120 CPU minutes in the last clean-clone CI run) |
 | `make crossings` | The short benches at the ten crossings of the ranges that are not CI corners, outside CI | about 25 min on 8 cores |
 | `make thd-sweep` | THD against output swing at ss and fhl | about 10 min on 8 cores |
 | `make wake-mismatch` | Wake at cnt = 0 and 15 with 30 fixed seeds at ss and at sfc | about 30 min on 8 cores |
