@@ -23,7 +23,7 @@ The drawing has four regions, each in its own p+ guard ring, around a routing ch
 
 ![Drawn core](doc/raife_core.png)
 
-The drawn core measures 173.9 x 133.4 um (23 205 um2) and carries 1753 fF of extracted wiring capacitance (`signoff run signoff/raife_core.toml`, Magic extraction, capacitance only). It passes KLayout's and Magic's DRC and matches `spice/raife_core.spice` in LVS with 88 devices. Its own row, the open-loop gain of the core alone at 1 Hz, is 77.3 to 81.0 dB over tt, ss, ff and fhl against the 72 dB that the gain budget needs.
+The drawn core measures 173.9 x 133.4 um (23 205 um2) and carries 1753 fF of extracted wiring capacitance (`signoff run signoff/raife_core.toml`, Magic extraction, capacitance only). It passes KLayout's and Magic's DRC and matches `spice/raife_core.spice` in LVS with 88 devices. Its own row, the open-loop gain of the core alone at 1 Hz, is 77.1 to 80.8 dB over tt, ss, ff, fhl and sfc (the clean-clone CI run) against the 72 dB that the gain budget needs.
 
 ## Results
 
